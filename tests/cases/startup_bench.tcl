@@ -1,0 +1,98 @@
+# The startup bench's figures on a stand-in bias block whose four legs are
+# piecewise-linear current sources, so every crossing time is known.
+
+# Stand-in with leg currents given as {dc pwl} pairs; a leg left out is open.
+proc startup_standin {legs} {
+    set lines {".subckt bias vdd vss iref1 iref2 iref3 iref4 vsw"}
+    set index 0
+    foreach leg $legs {
+        incr index
+        lassign $leg dc points
+        lappend lines "ileg$index vdd iref$index dc $dc pwl($points)"
+    }
+    foreach node {vsw vpg na vnc vpc vsu} {
+        lappend lines "r$node $node vss 1meg"
+    }
+    lappend lines ".ends"
+    return [join $lines \n]
+}
+
+# Runs benches/startup.sp at a 1 us ramp with the stand-in after its title line.
+proc startup_run {name standin} {
+    global root scratch
+    set handle [open [file join $root benches startup.sp]]
+    set bench [split [read $handle] \n]
+    close $handle
+    set deck [join [list [lindex $bench 0] ".param vdd=3.3" ".param tramp=1u" $standin {*}[lrange $bench 1 end]] \n]
+    set log [analysis::spice_run [file join $scratch startup $name] $deck]
+    return [analysis::spice_values $log {iref_ratio t_settle_us}]
+}
+
+set settled {1u {0 0 0.5u 1u}}
+set crossing_3u6 {1u {0 0 2u 0.9u 4u 1u}}
+set crossing_5u6 {1u {0 0 4u 0.9u 6u 1u}}
+
+# SETTLING TIME
+test startup_settle_interpolated {
+    set figures [startup_run settle [startup_standin [list $crossing_3u6 $settled $settled $settled]]]
+    set t [dict get $figures t_settle_us]
+    assert {abs($t - 2.6) < 0.005} "t_settle_us $t, wanted 2.6 (0.98 uA at 3.6 us, ramp ends at 1 us)"
+    assert {abs([dict get $figures iref_ratio] - 1) < 1e-6}
+}
+
+test startup_settle_latest_leg_first {
+    set t [dict get [startup_run latest_first [startup_standin [list $crossing_5u6 $crossing_3u6 $settled $settled]]] t_settle_us]
+    assert {abs($t - 4.6) < 0.005} "t_settle_us $t, wanted 4.6"
+}
+
+test startup_settle_latest_leg_last {
+    set t [dict get [startup_run latest_last [startup_standin [list $settled $settled $crossing_3u6 $crossing_5u6]]] t_settle_us]
+    assert {abs($t - 4.6) < 0.005} "t_settle_us $t, wanted 4.6"
+}
+
+test startup_settled_before_ramp_end {
+    set t [dict get [startup_run early [startup_standin [list $settled $settled $settled $settled]]] t_settle_us]
+    assert {$t == 0} "t_settle_us $t, wanted 0"
+}
+
+# A dip to 2.1 % below the final value at 10 us counts; one to 1.9 % does not.
+test startup_dip_past_band {
+    set dip {1u {0 0 0.5u 1u 9u 1u 10u 0.979u 11u 1u}}
+    set t [dict get [startup_run dip_past [startup_standin [list $settled $dip $settled $settled]]] t_settle_us]
+    set expect [expr {10 + 0.001 / 0.021 - 1}]
+    assert {abs($t - $expect) < 0.005} "t_settle_us $t, wanted $expect"
+}
+
+test startup_dip_inside_band {
+    set dip {1u {0 0 0.5u 1u 9u 1u 10u 0.981u 11u 1u}}
+    set t [dict get [startup_run dip_inside [startup_standin [list $settled $dip $settled $settled]]] t_settle_us]
+    assert {$t == 0} "t_settle_us $t, wanted 0"
+}
+
+# FINAL RATIO
+# The leg farthest from 1 is taken, above or below, in either order.
+foreach {name finals expect} {
+    high_first {1.03u 0.99u} 1.03
+    high_last {0.99u 1.03u} 1.03
+    low_first {0.96u 1.02u} 0.96
+    low_last {1.02u 0.96u} 0.96
+} {
+    test startup_ratio_$name [list apply {{name finals expect} {
+        set legs {}
+        foreach final $finals {
+            lappend legs [list 1u "0 0 0.5u $final"]
+        }
+        lappend legs {1u {0 0 0.5u 1u}} {1u {0 0 0.5u 1u}}
+        set ratio [dict get [startup_run ratio_$name [startup_standin $legs]] iref_ratio]
+        assert {abs($ratio - $expect) < 1e-4} "iref_ratio $ratio, wanted $expect"
+    }} $name $finals $expect]
+}
+
+# MISSING INPUT
+test startup_leg_missing {
+    fails "ngspice:" {startup_run missing [startup_standin [list $settled $settled $settled]]}
+}
+
+test startup_no_block {
+    fails "ngspice:" {startup_run no_block ""}
+}

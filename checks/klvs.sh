@@ -47,13 +47,19 @@ if [ ! -s "$netlist" ]; then
     exit 2
 fi
 
+# DECK OPTIONS
+# Every cell runs with the same options. Resistor chains are compared segment
+# by segment, because the deck makes each labelled net of the layout's top
+# cell a pin and merges no series resistors across a pin (VSW_UPPER in bias).
+options=(--no_series_res)
+
 # RUN
 # The folder is emptied first, so a report left by an earlier run is never read.
 rm -rf "$run_dir"
 mkdir -p "$run_dir"
 start=$SECONDS
 "$python" "$deck" --layout="$gds" --netlist="$netlist" --topcell="$cell" \
-    --run_dir="$run_dir" > "$run_dir/deck.out" 2>&1
+    --run_dir="$run_dir" "${options[@]}" > "$run_dir/deck.out" 2>&1
 status=$?
 seconds=$((SECONDS - start))
 if [ $status -ne 0 ]; then

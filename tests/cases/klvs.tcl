@@ -168,3 +168,25 @@ test klvs_swapped_nets {
     assert {$code == 2} "exit $code with a deck log that claims a match: $output"
     assert {[string match "unreadable: the deck's log says the netlists match*" $output]} $output
 }
+
+# Two segments of res_bias written as one resistor of their joint length match
+# only if the deck merges series resistors, which klvs.sh turns off.
+test klvs_segments_one_by_one {
+    set netlist [klvs_netlist res_bias [file join $klvs_dir segments.cdl]]
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    assert {[regexp -line {^R1\[14\] n\[14\] n\[15\] .* l=(\S+) } $text -> length]} "no R1\[14\] card in $netlist"
+    set joint [expr {2 * $length}]
+    regsub -line {^R1\[14\] n\[14\] n\[15\] (.*) l=\S+ } $text "R1\[14\] n\[14\] B \\1 l=$joint " text
+    set count [regsub -line {^R1\[15\] n\[15\] B .*\n} $text {} text]
+    assert {$count == 1} "no R1\[15\] card in $netlist"
+    set handle [open $netlist w]
+    puts $handle "* Deliberate test bug: segments R1\[14\] and R1\[15\] merged into one, to check that klvs.sh compares segment by segment."
+    puts -nonewline $handle $text
+    close $handle
+    lassign [klvs_exec [file join $root checks klvs.sh] -gds [klvs_built_gds res_bias] \
+        -netlist $netlist -run [file join $klvs_dir segments] res_bias] code output
+    assert {$code == 1} "exit $code: $output"
+    assert {[string match "klvs: res_bias: no match: *" [lindex [split $output \n] end]]} $output
+}

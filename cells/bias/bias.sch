@@ -425,8 +425,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 40 2850 0 0 {name=l99 sig_type=std_logic lab=VDD,SH[1:23]}
-C {devices/lab_pin.sym} 40 2910 0 0 {name=l100 sig_type=std_logic lab=SH[1:23],VSW}
+C {devices/lab_pin.sym} 40 2850 0 0 {name=l99 sig_type=std_logic lab=VDD,SH[1:11],VSW_UPPER,SH[13:23]}
+C {devices/lab_pin.sym} 40 2910 0 0 {name=l100 sig_type=std_logic lab=SH[1:11],VSW_UPPER,SH[13:23],VSW}
 C {sg13g2_pr/rhigh.sym} 440 2880 0 0 {name=R_SWL[0:23]
 w=0.5e-6
 l=38.875e-6
@@ -436,5 +436,86 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 440 2850 0 0 {name=l101 sig_type=std_logic lab=VSW,SL[1:23]}
-C {devices/lab_pin.sym} 440 2910 0 0 {name=l102 sig_type=std_logic lab=SL[1:23],VSS}
+C {devices/lab_pin.sym} 440 2850 0 0 {name=l101 sig_type=std_logic lab=VSW,SL[1:11],VSW_LOWER,SL[13:23]}
+C {devices/lab_pin.sym} 440 2910 0 0 {name=l102 sig_type=std_logic lab=SL[1:11],VSW_LOWER,SL[13:23],VSS}
+T {Row-end dummies beside MN2, MNC1, MNC2, MBN2 and MPC1, tied to the source of their row} -40 3110 0 0 0.4 0.4 {}
+N 20 3210 20 3180 {lab=RS}
+N 20 3270 20 3300 {lab=RS}
+N -20 3240 -40 3240 {lab=RS}
+N 20 3240 100 3240 {lab=VSS}
+N 260 3210 260 3180 {lab=NA}
+N 260 3270 260 3300 {lab=NA}
+N 220 3240 200 3240 {lab=NA}
+N 260 3240 340 3240 {lab=VSS}
+N 500 3210 500 3180 {lab=D2}
+N 500 3270 500 3300 {lab=D2}
+N 460 3240 440 3240 {lab=D2}
+N 500 3240 580 3240 {lab=VSS}
+N 740 3210 740 3180 {lab=VNB}
+N 740 3270 740 3300 {lab=VNB}
+N 700 3240 680 3240 {lab=VNB}
+N 740 3240 820 3240 {lab=VSS}
+N 980 3210 980 3180 {lab=P1}
+N 980 3270 980 3300 {lab=P1}
+N 940 3240 920 3240 {lab=P1}
+N 980 3240 1060 3240 {lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3240 0 0 {name=MN2_DUMMY[0:3]
+l=2u
+w=5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 3180 0 1 {name=l103 sig_type=std_logic lab=RS}
+C {devices/lab_pin.sym} 20 3300 0 1 {name=l104 sig_type=std_logic lab=RS}
+C {devices/lab_pin.sym} -40 3240 0 0 {name=l105 sig_type=std_logic lab=RS}
+C {devices/lab_pin.sym} 100 3240 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 3240 0 0 {name=MNC1_DUMMY[0:3]
+l=2u
+w=2.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 260 3180 0 1 {name=l107 sig_type=std_logic lab=NA}
+C {devices/lab_pin.sym} 260 3300 0 1 {name=l108 sig_type=std_logic lab=NA}
+C {devices/lab_pin.sym} 200 3240 0 0 {name=l109 sig_type=std_logic lab=NA}
+C {devices/lab_pin.sym} 340 3240 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 3240 0 0 {name=MNC2_DUMMY[0:3]
+l=2u
+w=2.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 3180 0 1 {name=l111 sig_type=std_logic lab=D2}
+C {devices/lab_pin.sym} 500 3300 0 1 {name=l112 sig_type=std_logic lab=D2}
+C {devices/lab_pin.sym} 440 3240 0 0 {name=l113 sig_type=std_logic lab=D2}
+C {devices/lab_pin.sym} 580 3240 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 3240 0 0 {name=MBN2_DUMMY[0:3]
+l=2u
+w=2.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 3180 0 1 {name=l115 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 740 3300 0 1 {name=l116 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 680 3240 0 0 {name=l117 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 820 3240 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 3240 0 0 {name=MPC1_DUMMY[0:3]
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 3180 0 1 {name=l119 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 980 3300 0 1 {name=l120 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 920 3240 0 0 {name=l121 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 1060 3240 0 1 {name=l122 sig_type=std_logic lab=VDD}

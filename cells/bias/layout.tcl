@@ -3,11 +3,19 @@ set core [dict get $sizing core]
 set divider [dict get $sizing vsw_divider]
 
 set blocks {}
+set alias {RS_GROUND VSS VSS_DIVIDER VSS VPC_GATE VPC}
 
 # Labels on a subcell's pins name its nets when the subcell is checked alone.
+# A pin that the routing joins to another net (alias) gets no label, because
+# the kit's KLayout deck names a net after all its labels and would then find
+# no port VSS.
 proc bias_labels {pins} {
+    global alias
     foreach pin $pins {
         lassign $pin net layer x0 y0 x1 y1
+        if {[dict exists $alias $net]} {
+            continue
+        }
         box values [achlay::snap $x0]um [achlay::snap $y0]um [achlay::snap $x1]um [achlay::snap $y1]um
         label $net c $layer
     }
@@ -127,7 +135,6 @@ set columns {
     bottom {{core_nmos cascode_bias} {core_cascode startup_nmos core_resistor} {divider}}
     top {{pmos_mirror} {startup_pmos vpc_diode vnc_leg}}
 }
-set alias {RS_GROUND VSS VSS_DIVIDER VSS VPC_GATE VPC}
 set gap 3.0
 
 # Two Metal4 lines closer than a pitch short or break the spacing rule,

@@ -46,8 +46,13 @@ V_SW comes from two equal rhigh halves from VDD to VSW and VSW to VSS. Nothing b
 | ML1[0:2] to ML4[0:2] | sg13_hv_pmos | 2 / 5 | 3 a leg | 1:3 to MP2 |
 | MLC1[0:2] to MLC4[0:2] | sg13_hv_pmos | 2 / 2 | 3 a leg | cascodes of the legs |
 | R_SWH[0:23], R_SWL[0:23] | rhigh | 0.5 / 38.875 | 24 a half | hand analysis, 1866 squares a half |
+| MN2_DUMMY[0:3] | sg13_hv_nmos | 5 / 2 | 4 | row-end dummies of the core array, on RS |
+| MNC1_DUMMY[0:3], MNC2_DUMMY[0:3], MBN2_DUMMY[0:3] | sg13_hv_nmos | 2.5 / 2 | 4 each | row-end dummies of the cascode array, on NA, D2 and VNB |
+| MPC1_DUMMY[0:3] | sg13_hv_pmos | 0.5 / 2 | 4 | row-end dummies of the cascode row, on P1 |
 
-We chose 24 segments of 38.875 um for each V_SW half, close to res_large's 38.6 um segment, so the resistor generator can draw the divider as one interdigitated bar of 48 segments with a dummy at each end. R_core and each V_SW half get their dummies in the layout only, tied to the ring, and the schematic notes this.
+We chose 24 segments of 38.875 um for each V_SW half, close to res_large's 38.6 um segment, so the resistor generator can draw the divider as one interdigitated bar of 48 segments with a dummy at each end. R_core and each V_SW half get their dummies in the layout only, tied to the ring, and the schematic notes this. The schematic names the joints where the layout meets the divider's quarters, VSW_UPPER and VSW_LOWER.
+
+A MOS dummy shares the strip of its neighbour and has its gate on that neighbour's source. Where the source is a rail, every terminal is on it and both LVS tools drop the dummy. Beside MN2, MNC1, MNC2, MBN2 and MPC1 the source is RS, NA, D2, VNB or P1 while the bulk is a rail, so these dummies are devices and the schematic holds them (the `_DUMMY` rows above). They change little in simulation. On the schematic with and without them, one ngspice run of benches/dc.sp at tt, 3.3 V and 27 C (outside CI, on 2026-12-25) gave the same I_REF (1.438411 uA), supply current (2.540483 uA) and V_SW error (4.300 uV), and output compliance of 0.0052779 % against 0.0052781 %.
 
 MBP2 was chosen from three tries at the full set of corners and crossings (V_DS less the PSP model's vdss, 3.0 V and 3.6 V):
 
@@ -90,6 +95,11 @@ On the schematic, a first form of the fault startup_disabled (MS1's gate on VSS,
 
 `cells/bias/layout.tcl` draws the block from our generators, each device group in a subcell with its own guard ring, in two rows around a routing channel; every pin rises to Metal4 and onto one Metal5 track per net, and the seven ports are labelled on their Metal5 tracks. The core NMOS (MN1, MN2, MS3) share one common-centroid array (`DBBBBBBBBD DCCAACCD DBBBBBBBBD`, fingers W 5 / L 2 um) drawn by the split array (primitives/split_array.tcl), which gives each letter its own source; the cascodes and bias legs have arrays of their own; the PMOS mirror, its cascodes and the four I_REF legs are one cascoded mirror array (IREF1 to IREF4 share one centroid, 0.00 nm apart by our centroid check); MS2's eight gates in series come from the stack generator (primitives/stack.tcl); R_core is drawn as res_bias; each V_SW half is 24 rhigh segments of 38.875 um, split into two quarters placed A B B A with dummies at both ends. The cell is 217.60 um x 100.99 um (bias.area_um2 = 21975) with 1587 fF of extracted wiring.
 
+Both signoff's LVS and the kit's KLayout deck (`make klvs`) match the block. Runs of the KLayout deck on 2026-12-25, first as `make klvs` ran it and then with each fix tried in turn, showed three differences in its report:
+- The deck makes every labelled net of the layout's top cell a pin and merges no series resistors across a pin. The divider stayed four quarters of 466.5 um, split at VSW_UPPER and VSW_LOWER, while each schematic half merged into one resistor of 933 um. `checks/klvs.sh` now runs the deck with `--no_series_res` for every cell, so every segment is compared with its own.
+- The routing joins the ring ends RS_GROUND and VSS_DIVIDER to VSS. With their labels the net was named RS_GROUND,VSS,VSS_DIVIDER, and the strict port check found no VSS. Pins that the routing joins to another net now get no label.
+- The twenty row-end dummies on RS, NA, D2, VNB and P1 were devices the schematic did not hold. It now holds them.
+
 ## Results on the extracted layout
 
 `signoff run signoff/bias.toml` on 2026-12-25: lock, lef, lvs, pex and drc pass, and every binding row is met at the seven corners on the RC-extracted netlist; the spec step took 547 s.
@@ -105,7 +115,7 @@ On the schematic, a first form of the fault startup_disabled (MS1's gate on VSS,
 | output_compliance | 0.107 % | ss_hot_rbcs | at most 2 % |
 | temperature_compensated (stretch) | 1.621 | ff_cold_rwcs | at most 1.5, missed |
 
-The fault startup_disabled is not caught on the layout. Its patch moves MS1's drain from VPG onto its own gate VSU in the schematic and in layout.tcl alike (the split array refuses a gate on its source, so tying the gate to VSS, as first written for the schematic alone, can't be drawn). With it, the extracted block still leaves the zero state after both ramps at all seven corners (I_REF 1.434 uA at tt after the 1 us ramp), while the schematic with MS1's gate on VSS stayed below 1 pA at tt. What starts the extracted block, parasitic coupling of the ramp into the core or a path through the drawn devices, is not traced; the row bias:faults:startup_disabled stands in signoff/pending. The kit's KLayout LVS deck does not match the block (own:klvs:bias), while signoff's LVS does.
+The fault startup_disabled is not caught on the layout. Its patch moves MS1's drain from VPG onto its own gate VSU in the schematic and in layout.tcl alike (the split array refuses a gate on its source, so tying the gate to VSS, as first written for the schematic alone, can't be drawn). With it, the extracted block still leaves the zero state after both ramps at all seven corners (I_REF 1.434 uA at tt after the 1 us ramp), while the schematic with MS1's gate on VSS stayed below 1 pA at tt. What starts the extracted block, parasitic coupling of the ramp into the core or a path through the drawn devices, is not traced; the row bias:faults:startup_disabled stands in signoff/pending.
 
 ## Supply crossings, outside CI
 

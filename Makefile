@@ -29,8 +29,8 @@ build/gds/%.gds: cells/%/layout.tcl $(GENERATORS) primitives/add_resistor_layers
 	$(PYTHON_EXE) primitives/add_resistor_layers.py $@ || (rm -f $@; exit 1)
 	@test -s $@
 
-# The resistor cells take their squares from the sizing
-build/gds/res_large.gds build/gds/res_bias.gds: analysis/sizing.tcl
+# The resistor cells and bias take their squares from the sizing
+build/gds/res_large.gds build/gds/res_bias.gds build/gds/bias.gds: analysis/sizing.tcl
 
 build/lef/%.lef: build/gds/%.gds
 	@test -s $@

@@ -297,6 +297,34 @@ proc analysis::resistor_sheets {corners dir} {
     return $results
 }
 
+# Squares of a resistor drawn as segments in series that comes to ohms, each
+# segment with its two contact heads (end Ohm from resistor_results). The
+# segment length is rounded to the 0.005 um grid, so the squares need not be
+# whole.
+proc analysis::resistor_segments {sheet end width ohms segments} {
+    foreach {name value} [list sheet $sheet end $end width $width ohms $ohms] {
+        if {![string is double -strict $value] || $value < 0} {
+            error "resistor: $name '$value' is not a positive number"
+        }
+    }
+    if {$sheet == 0 || $width == 0} {
+        error "resistor: sheet $sheet Ohm/sq at $width um gives no resistor"
+    }
+    if {![string is integer -strict $segments] || $segments < 1} {
+        error "resistor: segments '$segments' is not a whole number of at least 1"
+    }
+    set body [expr {double($ohms) - $segments * $end}]
+    set length [expr {round($body / $sheet * $width / $segments / 0.005) * 0.005}]
+    if {$length < 0.5} {
+        error [format "resistor: %d segments of %.3f um for %g Ohm are below the 0.5 um minimum body length" \
+            $segments $length $ohms]
+    }
+    set squares [expr {double(round($length * 1000) * $segments) / round($width * 1000)}]
+    return [dict create squares $squares segments $segments \
+        segment_length [expr {round($length * 1000) / 1000.0}] \
+        ohms [expr {$squares * $sheet + $segments * $end}]]
+}
+
 # INPUT CAPACITANCE
 
 proc analysis::cin_check {sizes corner vin} {

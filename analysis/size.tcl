@@ -30,7 +30,7 @@ set locked {tt ss_hot ff_cold ss_hot_rbcs ff_cold_rwcs sf fs}
 # the bias core, so at another corner it scales with the core current.
 set design {
     core_current 0.5e-6
-    core {w 10 l 2 units 1 ratio 8 width 0.5 squares 500}
+    core {w 10 l 2 units 1 ratio 8 width 0.5 squares 500 segments 16 drain {w 2 l 10}}
     iref 1.5e-6
     follower_current 1.65e-6
     feedback_current 0.825e-6
@@ -46,16 +46,20 @@ set design {
     sink {w 5 l 10 stack 2 fingers 4}
     cbat 2e-12
     rlarge 5e6
+    rlarge_segments 40
     rx_p 180e3
     rx_n 185e3
     rx_kind rppd
+    rx_segments 16
     rc none
     cc none
     rhigh_width 0.5
     rppd_width 0.5
     divider_current 1e-6
+    divider_segments 48
     switch_pair {w 20 l 1}
     switch_degeneration 0.12
+    switch_segments 8
     switch_edge 0.5
     wiring_x 10e-15
     sink_sigma 0.0046
@@ -77,11 +81,39 @@ proc choice {key} {
     return [dict get $design $key]
 }
 
+# RESISTORS
+# Sheet and contact heads of each kind at its drawn width. Every resistor is
+# drawn in segments, and each segment adds its two heads.
+set sheets [analysis::resistor_sheets $corners [file join $run_dir resistors]]
+proc sheet {corner kind} {
+    global sheets design
+    set width [dict get $design ${kind}_width]
+    return [dict get $sheets $corner $kind $width sheet]
+}
+proc heads {corner kind} {
+    global sheets design
+    set width [dict get $design ${kind}_width]
+    return [dict get $sheets $corner $kind $width end]
+}
+
+# Squares of a resistor of ohms at tt in the given segments
+proc resistor_squares {kind ohms segments} {
+    global design
+    return [analysis::resistor_segments [sheet tt $kind] [heads tt $kind] [dict get $design ${kind}_width] $ohms $segments]
+}
+
 # BIAS CORE
-# The rppd squares are set so that the core carries core_current at tt.
+# The rppd squares are set so that the core carries core_current at tt: each
+# trial's resistance, heads and all, is scaled by its current, and the heads
+# are taken off again. The current is not quite inverse to R, so a second
+# trial takes the first one's error out.
 set core [choice core]
-set first [analysis::bias_core tt $core [file join $run_dir core_first]]
-dict set core squares [expr {round([dict get $core squares] * [dict get $first tt icore] / [choice core_current])}]
+foreach trial {first second} {
+    set result [analysis::bias_core tt $core [file join $run_dir core_$trial]]
+    set trial_ohms [expr {[dict get $core squares] * [sheet tt rppd] + [dict get $core segments] * [heads tt rppd]}]
+    set core_ohms [expr {$trial_ohms * [dict get $result tt icore] / [choice core_current]}]
+    dict set core squares [dict get [resistor_squares rppd $core_ohms [dict get $core segments]] squares]
+}
 dict set design core $core
 set bias [analysis::bias_core $corners $core [file join $run_dir core]]
 set ratio [dict create]
@@ -195,13 +227,7 @@ proc qfg_current_at {corner half vgs} {
     return [list $current 0]
 }
 
-# RESISTORS AND WELLS
-set sheets [analysis::resistor_sheets $corners [file join $run_dir resistors]]
-proc sheet {corner kind} {
-    global sheets design
-    set width [dict get $design ${kind}_width]
-    return [dict get $sheets $corner $kind $width sheet]
-}
+# WELLS
 set wells [analysis::junction_caps $corners {0.5 1.0 1.65 2.0 3.0} [file join $run_dir wells]]
 
 # Area and perimeter capacitance of rhigh and rppd over the substrate, read
@@ -225,13 +251,13 @@ proc mos_cap {capacitance} {
     return [dict create gate_um2 $gate side_um $side well_area [expr {$well * $well}] well_perimeter [expr {4 * $well}]]
 }
 
-# Squares and parasitics of a resistor of value ohms at tt
-proc resistor {kind ohms} {
+# Squares and parasitics of a resistor of value ohms at tt, heads counted
+proc resistor {kind ohms segments} {
     global design resistor_area_cap resistor_perimeter_cap
     set width [dict get $design ${kind}_width]
-    set squares [expr {round($ohms / [sheet tt $kind])}]
+    set squares [dict get [resistor_squares $kind $ohms $segments] squares]
     set length [expr {$squares * $width}]
-    return [dict create squares $squares width $width length $length \
+    return [dict create squares $squares segments $segments width $width length $length \
         area [expr {$length * $width}] \
         cap [expr {$length * $width * $resistor_area_cap + 2 * $length * $resistor_perimeter_cap}]]
 }
@@ -293,18 +319,23 @@ proc cin_sizes {corner candidate {vin 1.65}} {
 
 # SIZES THAT DO NOT DEPEND ON THE CORNER
 set cbat_cap [mos_cap [choice cbat]]
-set rlarge [resistor rhigh [choice rlarge]]
-set rx [dict create p [resistor [choice rx_kind] [choice rx_p]] n [resistor [choice rx_kind] [choice rx_n]]]
+set rlarge [resistor rhigh [choice rlarge] [choice rlarge_segments]]
+set rx [dict create p [resistor [choice rx_kind] [choice rx_p] [choice rx_segments]] n [resistor [choice rx_kind] [choice rx_n] [choice rx_segments]]]
 set rcore [dict create squares [dict get $core squares] width [dict get $core width] \
-    ohms [expr {[dict get $core squares] * [sheet tt rppd]}]]
+    ohms [expr {[dict get $core squares] * [sheet tt rppd] + [dict get $core segments] * [heads tt rppd]}]]
 
 # V_SW divider: two equal rhigh halves whose current stays under the chosen
-# one at 3.6 V and the lowest sheet of any corner
+# one at 3.6 V and the lowest sheet of any corner, heads counted. The
+# segment length is rounded up to the grid.
 lassign [analysis::least [dict map {corner value} $ratio {sheet $corner rhigh}]] sheet_low_corner sheet_low
-set divider_squares [expr {int(ceil(3.6 / ([choice divider_current] * $sheet_low)))}]
-if {$divider_squares % 2} {
-    incr divider_squares
+set divider_segments [choice divider_segments]
+if {![string is integer -strict $divider_segments] || $divider_segments < 2 || $divider_segments % 2} {
+    error "divider_segments: '$divider_segments' is not an even number of segments"
 }
+set half_segments [expr {$divider_segments / 2}]
+set divider_segment [expr {ceil((3.6 / [choice divider_current] / $divider_segments - [heads $sheet_low_corner rhigh])
+    / $sheet_low * [choice rhigh_width] / 0.005 - 1e-6) * 0.005}]
+set divider_squares [expr {double(round($divider_segment * 1000) * $divider_segments) / round([choice rhigh_width] * 1000)}]
 
 # ONE HALF AT ONE CORNER
 # Returns the loop, peak current and offset figures of the P half or the N
@@ -546,11 +577,11 @@ proc total {parts} {
 # Bias block's own supply current: both core branches, the cascode bias leg
 # at the core current, and the divider
 proc bias_parts {corner} {
-    global bias divider_squares
+    global bias divider_squares divider_segments
     set icore [dict get $bias $corner icore]
     set vdd [dict get [analysis::corner $corner] vdd]
     return [dict create core [expr {2 * $icore}] cascode_leg $icore \
-        divider [expr {$vdd / ($divider_squares * [sheet $corner rhigh])}]]
+        divider [expr {$vdd / ($divider_squares * [sheet $corner rhigh] + $divider_segments * [heads $corner rhigh])}]]
 }
 
 # LOOPS IN THE HAND-OVER
@@ -675,12 +706,12 @@ lappend doc "This file is generated by \`analysis/size.tcl\` (\`make analysis\`)
 
 # bias core
 lappend doc "## Bias core" ""
-lappend doc "The beta-multiplier core is two sg13_hv_nmos of W = [dict get $core w] um, L = [dict get $core l] um (one unit against [dict get $core ratio]) and an rppd resistor of [dict get $core squares] squares at [dict get $core width] um ([f %.1f [expr {[dict get $rcore ohms] / 1e3}]] kOhm at tt). The PMOS mirror is ideal in this run. I_REF is [ua [choice iref]] uA at tt, [f %.0f [expr {[choice iref] / [choice core_current]}]] times the core current." ""
+lappend doc "The beta-multiplier core is two sg13_hv_nmos of W = [dict get $core w] um, L = [dict get $core l] um (one unit against [dict get $core ratio]) and an rppd resistor of [f %g [dict get $core squares]] squares at [dict get $core width] um in [dict get $core segments] segments ([f %.1f [expr {[dict get $rcore ohms] / 1e3}]] kOhm at tt with the [expr {2 * [dict get $core segments]}] contact heads of [f %.1f [expr {[heads tt rppd] / 2}]] Ohm each). The PMOS mirror is ideal in this run. MN2's drain is held at the V_GS of the diode MBN3 ([dict get $core drain w] / [dict get $core drain l] um) at the core current, as the cascode bias leg holds it in the block. I_REF is [ua [choice iref]] uA at tt, [f %.0f [expr {[choice iref] / [choice core_current]}]] times the core current." ""
 set rows {}
 foreach corner $corners {
-    lappend rows [list $corner [ua [dict get $bias $corner icore]] [f %.3f [dict get $bias $corner vgs]] [f %.3f [dict get $ratio $corner]] [ua [expr {[choice iref] * [dict get $ratio $corner]}]]]
+    lappend rows [list $corner [f %.4f [expr {[dict get $bias $corner icore] * 1e6}]] [f %.3f [dict get $bias $corner vgs]] [f %.3f [dict get $bias $corner vdrain]] [f %.3f [dict get $ratio $corner]] [ua [expr {[choice iref] * [dict get $ratio $corner]}]]]
 }
-lappend doc [table {corner "core (uA)" "V_GS (V)" "ratio to tt" "I_REF (uA)"} $rows] ""
+lappend doc [table {corner "core (uA)" "V_GS (V)" "MN2 drain (V)" "ratio to tt" "I_REF (uA)"} $rows] ""
 lappend doc "The largest ratio at a locked corner is [f %.3f $ratio_max] ($ratio_max_corner), and the least at any corner is [f %.3f $ratio_min] ($ratio_min_corner). The temperature row of the bias block compares 125 C with -40 C at one process. Here ss at 125 C over ss at -40 C is [f %.2f [expr {[dict get $ratio ss_hot] / [dict get $ratio ss_cold]}]], against a limit of 2.5." ""
 
 # devices
@@ -755,7 +786,7 @@ set tt_static [expr {[total [static_parts tt]] * 1e6}]
 lappend doc "At tt the total is [f %.2f $tt_static] uA against the tt budget of [f %.2f [expr {19 / $ratio_max}]] uA." ""
 
 lappend doc "### Bias block supply current" ""
-lappend doc "Both core branches, one cascode bias leg at the core current, and the V_SW divider of [expr {$divider_squares / 2}] + [expr {$divider_squares / 2}] squares of rhigh at [choice rhigh_width] um. The limit is 5 uA." ""
+lappend doc "Both core branches, one cascode bias leg at the core current, and the V_SW divider of two halves of [f %g [expr {$divider_squares / 2}]] squares of rhigh at [choice rhigh_width] um, each in $half_segments segments of [f %.3f $divider_segment] um. The limit is 5 uA." ""
 set rows {}
 foreach corner $corners {
     set parts [bias_parts $corner]
@@ -961,7 +992,7 @@ if {$chosen_fix eq "copy"} {
 # for shares x and 1 - x is (2x - 1) I R + n U_T ln(x / (1 - x)); I R tracks
 # U_T ln K over the corners because the core's current is set by rppd too.
 set switch_r [expr {[choice switch_degeneration] / [choice iref]}]
-set switch_res [resistor rppd $switch_r]
+set switch_res [resistor rppd $switch_r [choice switch_segments]]
 proc switch_span {corner share} {
     global switch_r design ratio
     set itail [expr {[choice iref] * [dict get $ratio $corner]}]
@@ -1010,15 +1041,15 @@ set sizing [dict create \
     n_qfg [choice n_qfg] \
     qfg_bias_ratio [choice qfg_bias_ratio] \
     cbat [dict create capacitance [choice cbat] gate_um2 [f %.1f [dict get $cbat_cap gate_um2]]] \
-    rlarge [dict create ohms [choice rlarge] squares [dict get $rlarge squares] width [choice rhigh_width]] \
-    rx_p [dict create kind [choice rx_kind] ohms [choice rx_p] squares [dict get $rx p squares] width [choice [choice rx_kind]_width]] \
-    rx_n [dict create kind [choice rx_kind] ohms [choice rx_n] squares [dict get $rx n squares] width [choice [choice rx_kind]_width]] \
+    rlarge [dict create ohms [choice rlarge] squares [dict get $rlarge squares] segments [choice rlarge_segments] width [choice rhigh_width]] \
+    rx_p [dict create kind [choice rx_kind] ohms [choice rx_p] squares [dict get $rx p squares] segments [choice rx_segments] width [choice [choice rx_kind]_width]] \
+    rx_n [dict create kind [choice rx_kind] ohms [choice rx_n] squares [dict get $rx n squares] segments [choice rx_segments] width [choice [choice rx_kind]_width]] \
     core $core \
     core_current [choice core_current] \
-    vsw_divider [dict create squares $divider_squares width [choice rhigh_width]] \
+    vsw_divider [dict create squares $divider_squares segments $divider_segments width [choice rhigh_width]] \
     x_compensation none \
     switch_pair [choice switch_pair] \
-    switch_degeneration [dict create kind rppd ohms [f %.0f $switch_r] squares [dict get $switch_res squares] width [choice rppd_width]] \
+    switch_degeneration [dict create kind rppd ohms [f %.0f $switch_r] squares [dict get $switch_res squares] segments [choice switch_segments] width [choice rppd_width]] \
     p_feedback_switch [choice p_feedback] \
     n_feedback_switch [choice n_feedback]]
 lappend doc "## Sizes" ""

@@ -19,15 +19,15 @@ set sizing {
     n_qfg {w 24 l 1.2}
     qfg_bias_ratio 2
     cbat {capacitance 2e-12 gate_um2 453.0}
-    rlarge {ohms 5e6 squares 3088 width 0.5}
-    rx_p {kind rppd ohms 180e3 squares 709 width 0.5}
-    rx_n {kind rppd ohms 185e3 squares 729 width 0.5}
-    core {w 10 l 2 units 1 ratio 8 width 0.5 squares 504}
+    rlarge {ohms 5e6 squares 3080.4 segments 40 width 0.5}
+    rx_p {kind rppd ohms 180e3 squares 700.16 segments 16 width 0.5}
+    rx_n {kind rppd ohms 185e3 squares 719.84 segments 16 width 0.5}
+    core {w 10 l 2 units 1 ratio 8 width 0.5 squares 485.6 segments 16 drain {w 2 l 10}}
     core_current 0.5e-6
-    vsw_divider {squares 3732 width 0.5}
+    vsw_divider {squares 3718.08 segments 48 width 0.5}
     x_compensation none
     switch_pair {w 20 l 1}
-    switch_degeneration {kind rppd ohms 80000 squares 315 width 0.5}
+    switch_degeneration {kind rppd ohms 80000 squares 310.64 segments 8 width 0.5}
     p_feedback_switch {w 4 l 0.5}
     n_feedback_switch {w 8 l 0.5}
 }

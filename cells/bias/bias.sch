@@ -6,14 +6,14 @@ S {}
 E {}
 T {R_core and each V_SW half get one dummy segment at each end in the layout, tied to the ring, which both LVS tools drop} -40 -260 0 0 0.4 0.4 {}
 T {Core: MN1 diode on NA, MN2 eight units on R_core, cascoded both sides} -40 -130 0 0 0.4 0.4 {}
-T {R_core: 504 squares of rppd at 0.5 um, 16 segments as in res_bias} -40 230 0 0 0.4 0.4 {}
+T {R_core: 485.6 squares of rppd at 0.5 um, 16 segments as in res_bias} -40 230 0 0 0.4 0.4 {}
 T {Cascode bias: VNC leg and VPC leg} -40 590 0 0 0.4 0.4 {}
 T {Start-up: MS1 pulls VPG down while MS3 carries no core current} -40 950 0 0 0.4 0.4 {}
 T {I_REF leg 1: three mirror units and three cascodes} -40 1310 0 0 0.4 0.4 {}
 T {I_REF leg 2: three mirror units and three cascodes} -40 1670 0 0 0.4 0.4 {}
 T {I_REF leg 3: three mirror units and three cascodes} -40 2030 0 0 0.4 0.4 {}
 T {I_REF leg 4: three mirror units and three cascodes} -40 2390 0 0 0.4 0.4 {}
-T {V_SW divider: two halves of 1866 squares of rhigh at 0.5 um, 24 segments each} -40 2750 0 0 0.4 0.4 {}
+T {V_SW divider: two halves of 1859.04 squares of rhigh at 0.5 um, 24 segments each} -40 2750 0 0 0.4 0.4 {}
 N 20 -30 20 -60 {lab=NA}
 N 20 30 20 60 {lab=VSS}
 N -20 0 -40 0 {lab=NA}
@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 1640 0 0 0 {name=l31 sig_type=std_logic lab=VPC}
 C {devices/lab_pin.sym} 1780 0 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 40 360 0 0 {name=R_core[0:15]
 w=0.5e-6
-l=15.75e-6
+l=15.175e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -418,7 +418,7 @@ C {devices/lab_pin.sym} 200 2520 0 0 {name=l97 sig_type=std_logic lab=VPC}
 C {devices/lab_pin.sym} 340 2520 0 1 {name=l98 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rhigh.sym} 40 2880 0 0 {name=R_SWH[0:23]
 w=0.5e-6
-l=38.875e-6
+l=38.73e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -429,7 +429,7 @@ C {devices/lab_pin.sym} 40 2850 0 0 {name=l99 sig_type=std_logic lab=VDD,SH[1:11
 C {devices/lab_pin.sym} 40 2910 0 0 {name=l100 sig_type=std_logic lab=SH[1:11],VSW_UPPER,SH[13:23],VSW}
 C {sg13g2_pr/rhigh.sym} 440 2880 0 0 {name=R_SWL[0:23]
 w=0.5e-6
-l=38.875e-6
+l=38.73e-6
 model=rhigh
 body=VSS
 spiceprefix=X

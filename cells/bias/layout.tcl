@@ -63,14 +63,14 @@ bias_block startup_nmos split_array [dict merge [achlay::split_array_defaults] {
 # The ring is on VSS, so the grounded end gets a name of its own and is
 # joined to VSS in the routing.
 bias_block core_resistor resistor [dict merge [achlay::resistor_defaults] [dict create \
-    kind rppd width [dict get $core width] squares [dict get $core squares] segments 16 \
+    kind rppd width [dict get $core width] squares [dict get $core squares] segments [dict get $core segments] \
     dummies 1 dummy_tie ring ends {RS RS_GROUND} ring ptap ring_net VSS]]
 
 # V_SW DIVIDER
 # Each half in two quarters placed ABBA, so the halves share a centroid.
 # Neighbouring quarters share one side of their rings.
 set quarter_squares [expr {[dict get $divider squares] / 4.0}]
-set quarter_segments 12
+set quarter_segments [expr {[dict get $divider segments] / 4}]
 set quarter [dict merge [achlay::resistor_defaults] [dict create \
     kind rhigh width [dict get $divider width] squares $quarter_squares segments $quarter_segments \
     dummies 1 dummy_tie ring ring ptap ring_net VSS]]

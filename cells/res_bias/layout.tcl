@@ -1,4 +1,4 @@
-# The beta-multiplier resistor folded into 16 segments of 15.75 um.
+# The beta-multiplier resistor folded into its 16 segments of 15.175 um.
 source [file join $root analysis sizing.tcl]
 set core [dict get $sizing core]
 
@@ -6,7 +6,7 @@ set resistor [dict merge [achlay::resistor_defaults] [dict create \
     kind rppd \
     width [dict get $core width] \
     squares [dict get $core squares] \
-    segments 16 \
+    segments [dict get $core segments] \
     dummies 1 \
     dummy_tie ring \
     ends {A B} \

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Beta-multiplier resistor, 504 squares of rppd at 0.5 um} -300 -160 0 0 0.4 0.4 {}
+T {Beta-multiplier resistor, 485.6 squares of rppd at 0.5 um} -300 -160 0 0 0.4 0.4 {}
 T {16 segments in series, joined in metal1} -40 -110 0 0 0.3 0.3 {}
 T {The layout adds one dummy at each end, tied to the ring} 260 -110 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -280 -40 0 0 {name=p1 lab=A}
@@ -12,7 +12,7 @@ C {devices/iopin.sym} -280 0 0 0 {name=p2 lab=B}
 C {devices/iopin.sym} -280 40 0 0 {name=p3 lab=VSS}
 C {sg13g2_pr/rppd.sym} 40 0 0 0 {name=R1[0:15]
 w=0.5e-6
-l=15.75e-6
+l=15.175e-6
 model=rppd
 body=VSS
 spiceprefix=X

@@ -1,4 +1,4 @@
-# R_LARGE folded into 40 segments of 38.6 um, which gives a nearly square block.
+# R_LARGE folded into its 40 segments of 38.505 um, which gives a nearly square block.
 source [file join $root analysis sizing.tcl]
 set rlarge [dict get $sizing rlarge]
 
@@ -6,7 +6,7 @@ set resistor [dict merge [achlay::resistor_defaults] [dict create \
     kind rhigh \
     width [dict get $rlarge width] \
     squares [dict get $rlarge squares] \
-    segments 40 \
+    segments [dict get $rlarge segments] \
     dummies 1 \
     dummy_tie ring \
     ends {A B} \

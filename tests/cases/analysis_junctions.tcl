@@ -137,6 +137,74 @@ test resistor_sheets_typical {
     }
 }
 
+# Hand figures: 16 segments of 140 Ohm of heads leave 122760 Ohm, 491.04
+# squares at 250 Ohm/sq, 15.345 um a segment at 0.5 um.
+test resistor_segments_hand {
+    set resistor [analysis::resistor_segments 250 140 0.5 125000 16]
+    assert {abs([dict get $resistor squares] - 491.04) < 1e-9} "squares [dict get $resistor squares]"
+    assert {abs([dict get $resistor segment_length] - 15.345) < 1e-9}
+    assert {abs([dict get $resistor ohms] - 125000) < 1e-6}
+}
+
+test resistor_segments_grid {
+    set resistor [analysis::resistor_segments 250 140 0.5 125010 16]
+    assert {abs([dict get $resistor segment_length] - 15.345) < 1e-9} "segment [dict get $resistor segment_length] um"
+    set resistor [analysis::resistor_segments 250 140 0.5 125030 16]
+    assert {abs([dict get $resistor segment_length] - 15.35) < 1e-9} "segment [dict get $resistor segment_length] um"
+}
+
+test resistor_segments_shortest {
+    assert {[dict get [analysis::resistor_segments 250 0 0.5 250 1] segment_length] == 0.5}
+    fails "resistor: 1 segments of 0.495 um" {analysis::resistor_segments 250 0 0.5 247.5 1}
+}
+
+test resistor_segments_heads_exceed {
+    fails "resistor: 16 segments of" {analysis::resistor_segments 250 140 0.5 2000 16}
+}
+
+test resistor_segments_bad_input {
+    fails "resistor: segments '2.5'" {analysis::resistor_segments 250 140 0.5 125000 2.5}
+    fails "resistor: segments '0'" {analysis::resistor_segments 250 140 0.5 125000 0}
+    fails "resistor: sheet 'abc'" {analysis::resistor_segments abc 140 0.5 125000 16}
+    fails "resistor: sheet 0 Ohm/sq" {analysis::resistor_segments 0 140 0.5 125000 16}
+    fails "resistor: ohms '-1'" {analysis::resistor_segments 250 140 0.5 -1 16}
+}
+
+# Second simulation: the kit's rppd drawn as the 16 segments that
+# resistor_segments gives for 125 kOhm comes to 125 kOhm; one bar of the same
+# squares is short by 15 segments' heads.
+test resistor_segments_against_kit {
+    set sheets [analysis::resistor_sheets tt [file join $scratch segments_sheets]]
+    set sheet [dict get $sheets tt rppd 0.5 sheet]
+    set end [dict get $sheets tt rppd 0.5 end]
+    set resistor [analysis::resistor_segments $sheet $end 0.5 125e3 16]
+    set length [dict get $resistor segment_length]
+    set lines [list "* rppd chain" [analysis::corner_header tt] "va a 0 0.1" \
+        "xbar a 0 0 rppd w=0.5u l=[expr {16 * $length}]u" "vb b 0 0.1"]
+    set from b
+    for {set segment 1} {$segment <= 16} {incr segment} {
+        set to [expr {$segment == 16 ? 0 : "n$segment"}]
+        lappend lines "xr$segment $from $to 0 rppd w=0.5u l=${length}u"
+        set from $to
+    }
+    lappend lines ".control" "op" "let chain = -0.1 / i(vb)" "let bar = -0.1 / i(va)" "print chain bar" ".endc" ".end"
+    set log [analysis::spice_run [file join $scratch segments_chain] [join $lines \n]]
+    set values [analysis::spice_values $log {chain bar}]
+    set chain [dict get $values chain]
+    set bar [dict get $values bar]
+    assert {abs($chain / [dict get $resistor ohms] - 1) < 2e-4} "chain $chain Ohm against [dict get $resistor ohms]"
+    assert {abs(($chain - $bar) / (15 * $end) - 1) < 0.02} "chain less bar [expr {$chain - $bar}] Ohm against 15 heads of $end"
+}
+
+test bias_core_deck_missing {
+    fails "bias core: drain missing" {
+        analysis::bias_core_deck tt {w 10 l 2 units 1 ratio 8 width 0.5 squares 480 segments 16}
+    }
+    fails "bias core: segments 'x'" {
+        analysis::bias_core_deck tt {w 10 l 2 units 1 ratio 8 width 0.5 squares 480 segments x drain {w 2 l 10}}
+    }
+}
+
 # INPUT CAPACITANCE
 # NMOS follower 6/4 um in isolbox w = 9.1 um, l = 10.1 um (p-well 56 um2 and
 # 30 um, isolation 91.91 um2 and 38.4 um). PMOS follower 4/2 um in a 5 um x

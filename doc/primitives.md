@@ -133,7 +133,7 @@ The resistor generator folds a body of the given squares of rhigh or rppd into e
 
 ## res_large and res_bias
 
-R_LARGE (`res_large`) is 40 segments of 38.6 um of rhigh at 0.5 um, 3088 squares, in a 43.88 um x 42.66 um cell. Its extracted netlist gives 5.013 MOhm at tt (3.763 at res_bcs, 6.263 at res_wcs) against 5.0 MOhm. The beta-multiplier resistor (`res_bias`) is 16 segments of 15.75 um of rppd, 504 squares, in a 20.36 um x 19.81 um cell; it gives 130.4 kOhm at tt (117.6 and 143.2 at the resistor extremes) against 128.0 kOhm, because the sizing counts no contact heads and each segment adds two (about 70 Ohm each in rppd): pending own:analysis:res_bias_heads. Both take their squares from analysis/sizing.tcl. The figures are from an ngspice operating point (27 C, 1 V across A and B) of each cell's extracted netlist with cornerRES.lib. The dummies are tied to the ring and left out of the schematic.
+R_LARGE (`res_large`) is 40 segments of 38.505 um of rhigh at 0.5 um, 3080.4 squares, in a 43.88 um x 42.565 um cell. Its extracted netlist gives 5.001 MOhm at tt (3.754 at res_bcs, 6.247 at res_wcs) against 5.0 MOhm. The beta-multiplier resistor (`res_bias`) is 16 segments of 15.175 um of rppd, 485.6 squares, in a 20.36 um x 19.235 um cell; it gives 125.75 kOhm at tt (113.42 and 138.08 at the resistor extremes) against the sizing's 125.5 kOhm. The sizing counts the two contact heads of every segment (70 Ohm each in rppd, 160 Ohm in rhigh at tt), which the first cells left out. Both take their squares and segments from analysis/sizing.tcl. The figures are from an ngspice operating point (27 C, 0.1 V across A and B) of each cell's extracted netlist (`signoff extract`) with cornerRES.lib. The dummies are tied to the ring and left out of the schematic.
 
 ## Split array and stack
 
@@ -158,8 +158,8 @@ The figures below are from `signoff run signoff/primitives.toml` (signoff 1.6c) 
 | pair_nmos_follower.area_um2 | 724.27 | |
 | mirror_cascode.area_um2 | 1788.0 | |
 | cap_bat.area_um2 | 1057.1 | |
-| res_large.area_um2 | 1918.9 | |
-| res_bias.area_um2 | 425.3 | |
+| res_large.area_um2 | 1914.7 | |
+| res_bias.area_um2 | 413.3 | |
 | pair.dvgs_uv (row pair_layout_offset), all five corners | 0 uV | at most 200 uV |
 | pair_follower.dvgs_uv (own row follower_pair_layout_offset) | 39 uV to 45 uV, worst at ss_hot | at most 200 uV |
 | mirror.ratio_error_pct (row mirror_ratio), five corners | 0.00073 % to 0.0023 %, worst at ss_hot | at most 1 % |

@@ -3,8 +3,9 @@
 * never forward biases a drain junction during the ramp. t_settle_us runs from
 * the end of the ramp to the last time any leg crosses into 2 % of its final
 * value (0 when every leg has settled before the ramp ends), interpolated
-* between the two time points around that crossing. iref_ratio is the final leg
-* current over its operating point, the leg farthest from 1.
+* between the two time points around that crossing. The final value is the
+* leg's current 100 us after the ramp. iref_ratio is that current over its
+* operating point, the leg farthest from 1.
 
 xdut vdd 0 iref1 iref2 iref3 iref4 vsw bias
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -24,77 +25,72 @@ eleg4 iref4 0 vdd 0 0.5
 .control
 * OPERATING POINT AT THE FULL SUPPLY
 op
-set dc1 = $&i(eleg1)
-set dc2 = $&i(eleg2)
-set dc3 = $&i(eleg3)
-set dc4 = $&i(eleg4)
+set op_plot = $curplot
 let ramp_s = v(ramp_end)
+let fine_end = ramp_s + 5u
 let tstop = ramp_s + 100u
+let fine_step = fine_end / 1000
+let whole_step = tstop / 500
 set ramp_s = $&ramp_s
+set fine_end = $&fine_end
+set tstop = $&tstop
+set fine_step = $&fine_step
+set whole_step = $&whole_step
 
 * RAMP FROM ZERO
-* The step is held to 1/2000 of the record. On the extracted block that gives
-* the settling time of a ten times finer step within 5 ns, where 1/500 read it
-* 47 ns late.
-let tmax = tstop / 2000
-tran $&tmax $&tstop uic
-let last = length(time) - 1
-let index = vector(length(time))
+* Settling is resolved in a fine record of the ramp and 5 us after it, with
+* the step held to 1/1000 of that (6 ns after a 1 us ramp). A coarser step
+* damps the core's overshoot: 50 ns settled the schematic 70 ns early at tt.
+* The whole record gives the final currents and any crossing after the fine
+* one ends.
+tran $fine_step $fine_end uic
+set fine_plot = $curplot
+tran $whole_step $tstop uic
+set whole_plot = $curplot
 
 * LAST 2 % CROSSING OF EACH LEG
-* k is the last point outside the band; the crossing lies between k and k + 1,
-* since the last point is the final value itself.
-let final = i(eleg1)[last]
-let ratio = final / $dc1
-let band = 0.02 * abs(final)
-let away = abs(i(eleg1) - final)
-let k = vecmax((away gt band) * index)
-let outside = away[k] gt band
-let next = k + 1
-let step = away[k] - away[next] + (1 - outside)
-let late = outside * (time[k] + (away[k] - band) / step * (time[next] - time[k]))
-let iref_ratio = ratio
-let t_out = late
+* k is the last point outside the band after 'from', and the crossing lies
+* between k and k + 1. A fine record still outside at its end counts as
+* settling at that end, and the whole record looks further.
+set iref_ratio = 1
+set late = 0
+foreach leg 1 2 3 4
+  setplot $op_plot
+  let dc = i(eleg$leg)
+  set dc = $&dc
+  setplot $whole_plot
+  let final = i(eleg$leg)[length(time) - 1]
+  let ratio = final / $dc
+  let worse = abs(ratio - 1) gt abs($iref_ratio - 1)
+  let iref_ratio = worse * ratio + (1 - worse) * $iref_ratio
+  set iref_ratio = $&iref_ratio
+  set final = $&final
+  foreach pass 0 1
+    if $pass = 0
+      setplot $fine_plot
+      set from = -1
+    else
+      setplot $whole_plot
+      set from = $fine_end
+    end
+    let last = length(time) - 1
+    let index = vector(length(time))
+    let band = 0.02 * abs($final)
+    let away = abs(i(eleg$leg) - $final)
+    let k = vecmax((away gt band) * (time gt $from) * index)
+    let outside = (away[k] gt band) * (time[k] gt $from)
+    let next = k + 1 - (k ge last)
+    let step = away[k] - away[next] + (1 - outside) + (next eq k)
+    let crossing = outside * (time[k] + (away[k] - band) / step * (time[next] - time[k]))
+    let later = (crossing + $late + abs(crossing - $late)) / 2
+    set late = $&later
+  end
+end
 
-let final = i(eleg2)[last]
-let ratio = final / $dc2
-let band = 0.02 * abs(final)
-let away = abs(i(eleg2) - final)
-let k = vecmax((away gt band) * index)
-let outside = away[k] gt band
-let next = k + 1
-let step = away[k] - away[next] + (1 - outside)
-let late = outside * (time[k] + (away[k] - band) / step * (time[next] - time[k]))
-let iref_ratio = (abs(ratio - 1) gt abs(iref_ratio - 1)) * ratio + (abs(ratio - 1) le abs(iref_ratio - 1)) * iref_ratio
-let t_out = (late + t_out + abs(late - t_out)) / 2
-
-let final = i(eleg3)[last]
-let ratio = final / $dc3
-let band = 0.02 * abs(final)
-let away = abs(i(eleg3) - final)
-let k = vecmax((away gt band) * index)
-let outside = away[k] gt band
-let next = k + 1
-let step = away[k] - away[next] + (1 - outside)
-let late = outside * (time[k] + (away[k] - band) / step * (time[next] - time[k]))
-let iref_ratio = (abs(ratio - 1) gt abs(iref_ratio - 1)) * ratio + (abs(ratio - 1) le abs(iref_ratio - 1)) * iref_ratio
-let t_out = (late + t_out + abs(late - t_out)) / 2
-
-let final = i(eleg4)[last]
-let ratio = final / $dc4
-let band = 0.02 * abs(final)
-let away = abs(i(eleg4) - final)
-let k = vecmax((away gt band) * index)
-let outside = away[k] gt band
-let next = k + 1
-let step = away[k] - away[next] + (1 - outside)
-let late = outside * (time[k] + (away[k] - band) / step * (time[next] - time[k]))
-let iref_ratio = (abs(ratio - 1) gt abs(iref_ratio - 1)) * ratio + (abs(ratio - 1) le abs(iref_ratio - 1)) * iref_ratio
-let t_out = (late + t_out + abs(late - t_out)) / 2
-
-let after = t_out - $ramp_s
+let after = $late - $ramp_s
 let t_settle_us = (after + abs(after)) / 2 * 1e6
-let iref_final_ua = i(eleg1)[last] * 1e6
+let iref_ratio = $iref_ratio
+let iref_final_ua = i(eleg1)[length(time) - 1] * 1e6
 print iref_final_ua iref_ratio t_settle_us
 .endc
 

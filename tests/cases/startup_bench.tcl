@@ -55,7 +55,8 @@ test startup_settled_before_ramp_end {
     assert {$t == 0} "t_settle_us $t, wanted 0"
 }
 
-# A dip to 2.1 % below the final value at 10 us counts; one to 1.9 % does not.
+# A dip to 2.1 % below the final value at 10 us, after the fine record,
+# counts; one to 1.9 % does not.
 test startup_dip_past_band {
     set dip {1u {0 0 0.5u 1u 9u 1u 10u 0.979u 11u 1u}}
     set t [dict get [startup_run dip_past [startup_standin [list $settled $dip $settled $settled]]] t_settle_us]
@@ -67,6 +68,20 @@ test startup_dip_inside_band {
     set dip {1u {0 0 0.5u 1u 9u 1u 10u 0.981u 11u 1u}}
     set t [dict get [startup_run dip_inside [startup_standin [list $settled $dip $settled $settled]]] t_settle_us]
     assert {$t == 0} "t_settle_us $t, wanted 0"
+}
+
+test startup_dip_in_fine_record {
+    set dip {1u {0 0 0.5u 1u 3u 1u 4u 0.979u 5u 1u}}
+    set t [dict get [startup_run dip_fine [startup_standin [list $settled $settled $dip $settled]]] t_settle_us]
+    set expect [expr {4 + 0.001 / 0.021 - 1}]
+    assert {abs($t - $expect) < 0.005} "t_settle_us $t, wanted $expect"
+}
+
+# Still 4 % low where the fine record ends, 0.98 uA at 19.24 us
+test startup_settle_after_fine_record {
+    set slow {1u {0 0 1u 0.5u 20u 1u}}
+    set t [dict get [startup_run slow [startup_standin [list $settled $settled $settled $slow]]] t_settle_us]
+    assert {abs($t - 18.24) < 0.005} "t_settle_us $t, wanted 18.24"
 }
 
 # FINAL RATIO

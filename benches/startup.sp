@@ -19,8 +19,10 @@ eleg4 iref4 0 vdd 0 0.5
 .nodeset v(xdut.vpg)={vdd - 0.95} v(xdut.na)=0.57 v(xdut.vnc)=1.6 v(xdut.vpc)={vdd - 1.25} v(xdut.vsu)=0
 
 * Trapezoidal integration rings in the capacitor currents once the nodes are
-* still, by some 5 % of I_REF from step to step; Gear does not.
-.option method=gear
+* still, by some 5 % of I_REF from step to step; Gear does not. With the
+* default trtol of 7 the coarse whole record stopped on a too small time step
+* where the core starts during the 1 ms ramp at the cold corners.
+.option method=gear trtol=1
 
 .control
 * OPERATING POINT AT THE FULL SUPPLY

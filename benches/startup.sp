@@ -19,9 +19,7 @@ eleg4 iref4 0 vdd 0 0.5
 .nodeset v(xdut.vpg)={vdd - 0.95} v(xdut.na)=0.57 v(xdut.vnc)=1.6 v(xdut.vpc)={vdd - 1.25} v(xdut.vsu)=0
 
 * Trapezoidal integration rings in the capacitor currents once the nodes are
-* still, by some 5 % of I_REF from step to step; Gear does not. With the
-* default trtol of 7 the coarse whole record stopped on a too small time step
-* where the core starts during the 1 ms ramp at the cold corners.
+* still, by some 5 % of I_REF from step to step; Gear does not.
 .option method=gear trtol=1
 
 .control
@@ -32,7 +30,8 @@ let ramp_s = v(ramp_end)
 let fine_end = ramp_s + 5u
 let tstop = ramp_s + 100u
 let fine_step = fine_end / 1000
-let whole_step = tstop / 500
+let tail_step = 100u / 500
+let whole_step = (fine_step + tail_step + abs(fine_step - tail_step)) / 2
 set ramp_s = $&ramp_s
 set fine_end = $&fine_end
 set tstop = $&tstop
@@ -44,7 +43,9 @@ set whole_step = $&whole_step
 * the step held to 1/1000 of that (6 ns after a 1 us ramp). A coarser step
 * damps the core's overshoot: 50 ns settled the schematic 70 ns early at tt.
 * The whole record gives the final currents and any crossing after the fine
-* one ends.
+* one ends. Its step is 1/500 of the 100 us tail, or the fine step where that
+* is longer: through a 1 ms ramp a 2.2 us step stopped on a too small time
+* step where the core starts.
 tran $fine_step $fine_end uic
 set fine_plot = $curplot
 tran $whole_step $tstop uic

@@ -116,7 +116,7 @@ The first review ("Design review of the buffer and bias plan") filed seven findi
    * - R7
      - Current budgets leave out the I_REF spread: at ss, 125 C with best-case rppd I_REF rose 1.9 times and the buffer drew 23 uA.
      - high
-     - The bias core runs in weak inversion; its current over tt is 0.72 (ff_cold_rwcs) to 1.45 (ss_hot_rbcs), and ss at 125 C over ss at -40 C is 1.59 against the 2.5 limit. With every buffer current scaled by it, the static current is 11.25 uA at tt and 16.29 uA at ss_hot_rbcs, 3.71 uA inside the 20 uA limit; the bias block draws 3.09 uA at ss_hot_rbcs against 5 uA. The core's PMOS mirror is ideal in this run.
+     - The bias core runs in weak inversion; its current over tt is 0.72 (ff_cold_rwcs) to 1.46 (ss_hot_rbcs), and ss at 125 C over ss at -40 C is 1.61 against the 2.5 limit. With every buffer current scaled by it, the static current is 11.25 uA at tt and 16.41 uA at ss_hot_rbcs, 3.59 uA inside the 20 uA limit; the bias block draws 3.10 uA at ss_hot_rbcs against 5 uA. The core's PMOS mirror is ideal in this run.
      - Hand analysis, sections Bias core, Static current and Bias block supply current. Later the static, ac and slew benches and the bias dc bench at ss_hot_rbcs and ff_cold_rwcs.
      - settled by the hand analysis; benches pending ``buffer:spec:static_current``, ``bias:spec:supply_current``, ``bias:spec:temperature``
 
@@ -142,7 +142,7 @@ The hand analysis changed the plan in the places below, and doc/buffer_rules.md 
      - The idle QFG device is held at 1/16 of I_Q, the P QFG device widened to 44/1 um for the peak from standby. Inside the hand-over the idle followers, scaled to the same fraction, take 2 I_B of it back, so the net current into OUT is 1/16 of I_FB, worth 0.7 mV to 1.4 mV of offset. Near the rails a return device takes it back (C1).
      - Hand analysis, sections Peak output current and Offset (columns idle QFG and return); doc/sizing_attempts.md, attempts 7 to 19.
    * - H3
-     - The copy fix with a slow auxiliary loop moves the N setpoint by 404 mV to 484 mV when the switch scales the N branches to 1/16; leaving them unscaled costs 29.68 mV of P offset and 20.77 uA at ss_hot_rbcs.
+     - The copy fix with a slow auxiliary loop moves the N setpoint by 404 mV to 484 mV when the switch scales the N branches to 1/16; leaving them unscaled costs 29.64 mV of P offset and 20.93 uA at ss_hot_rbcs.
      - The auxiliary loop follows the switch: the replica's gate is driven from its own drain through a level shift, a diode connection that holds the drain at the X copy, with no C_C (C4). Not designed yet.
      - Hand analysis, section Drain voltage of the N follower.
    * - H4
@@ -150,7 +150,7 @@ The hand analysis changed the plan in the places below, and doc/buffer_rules.md 
      - QFG devices at L = 1 um (P 44/1 um) and 1.2 um (N 24/1.2 um), bias legs at half their area.
      - doc/sizing_attempts.md, attempt 1; hand analysis, section Offset.
    * - H5
-     - No N follower size closes offset, bandwidth and input capacitance together. In nineteen recorded attempts the best design meets offset by 0.22 mV (ff_cold) and misses the input capacitance at 0.3 V by 1.7 fF (ss_hot_rbcs). The isolation driven from a copy of OUT, proposed here first, was rejected by C5.
+     - No N follower size closes offset, bandwidth and input capacitance together. In nineteen recorded attempts the best design meets offset by 0.18 mV (ff_cold) and misses the input capacitance at 0.3 V by 1.7 fF (ss_hot_rbcs). The isolation driven from a copy of OUT, proposed here first, was rejected by C5.
      - None adopted. The largest part on IN at 0.3 V that the N side does not need is the P follower's NWell to the substrate (20.5 fF), which the analysis counts with the plan's well outline, 1 um wider and 5 um longer than the gate, through the kit's deep-NWell model. The change it points to is to draw that well at its rule minimum and measure it in the cin bench, not a new topology.
      - Hand analysis, sections N follower and Input capacitance; doc/sizing_attempts.md.
    * - H6

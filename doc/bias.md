@@ -6,7 +6,7 @@ The bias block is an rppd beta-multiplier current reference with its loop device
 |---|---|
 | VDD | supply, 3.0 V to 3.6 V |
 | VSS | ground and substrate |
-| IREF1 to IREF4 | I_REF legs, sourcing 1.44 uA at tt into 0.5 V to 2.8 V |
+| IREF1 to IREF4 | I_REF legs, sourcing 1.50 uA at tt into 0.5 V to 2.8 V |
 | VSW | VDD/2 for the buffers' current switches, drives gates only |
 
 ## Circuit
@@ -31,7 +31,7 @@ V_SW comes from two equal rhigh halves from VDD to VSW and VSW to VSS. Nothing b
 |---|---|---|---|---|
 | MN1 | sg13_hv_nmos | 10 / 2 | 1 | hand analysis (core unit), weak inversion at 0.5 uA |
 | MN2[0:7] | sg13_hv_nmos | 10 / 2 | 8 | hand analysis, K = 8 |
-| R_core[0:15] | rppd | 0.5 / 15.75 | 16 in series | hand analysis, 504 squares, segments as in res_bias |
+| R_core[0:15] | rppd | 0.5 / 15.175 | 16 in series | hand analysis, 485.6 squares, segments as in res_bias |
 | MP1, MP2 | sg13_hv_pmos | 2 / 5 | 1 each | mirror unit of mirror_cascode |
 | MPC1, MPC2 | sg13_hv_pmos | 2 / 2 | 1 each | cascode unit of mirror_cascode |
 | MNC1, MNC2 | sg13_hv_nmos | 10 / 2 | 1 each | core unit, so one row can hold the whole NMOS side |
@@ -45,12 +45,12 @@ V_SW comes from two equal rhigh halves from VDD to VSW and VSW to VSS. Nothing b
 | MS3[0:1] | sg13_hv_nmos | 10 / 2 | 2 | core units, twice the core current to hold VSU low |
 | ML1[0:2] to ML4[0:2] | sg13_hv_pmos | 2 / 5 | 3 a leg | 1:3 to MP2 |
 | MLC1[0:2] to MLC4[0:2] | sg13_hv_pmos | 2 / 2 | 3 a leg | cascodes of the legs |
-| R_SWH[0:23], R_SWL[0:23] | rhigh | 0.5 / 38.875 | 24 a half | hand analysis, 1866 squares a half |
+| R_SWH[0:23], R_SWL[0:23] | rhigh | 0.5 / 38.73 | 24 a half | hand analysis, 1859.04 squares a half |
 | MN2_DUMMY[0:3] | sg13_hv_nmos | 5 / 2 | 4 | row-end dummies of the core array, on RS |
 | MNC1_DUMMY[0:3], MNC2_DUMMY[0:3], MBN2_DUMMY[0:3] | sg13_hv_nmos | 2.5 / 2 | 4 each | row-end dummies of the cascode array, on NA, D2 and VNB |
 | MPC1_DUMMY[0:3] | sg13_hv_pmos | 0.5 / 2 | 4 | row-end dummies of the cascode row, on P1 |
 
-We chose 24 segments of 38.875 um for each V_SW half, close to res_large's 38.6 um segment, so the resistor generator can draw the divider as one interdigitated bar of 48 segments with a dummy at each end. R_core and each V_SW half get their dummies in the layout only, tied to the ring, and the schematic notes this. The schematic names the joints where the layout meets the divider's quarters, VSW_UPPER and VSW_LOWER.
+We chose 24 segments for each V_SW half (38.73 um each), close to res_large's 38.505 um segment, so the resistor generator can draw the divider as one interdigitated bar of 48 segments with a dummy at each end. R_core and each V_SW half get their dummies in the layout only, tied to the ring, and the schematic notes this. The schematic names the joints where the layout meets the divider's quarters, VSW_UPPER and VSW_LOWER.
 
 A MOS dummy shares the strip of its neighbour and has its gate on that neighbour's source. Where the source is a rail, every terminal is on it and both LVS tools drop the dummy. Beside MN2, MNC1, MNC2, MBN2 and MPC1 the source is RS, NA, D2, VNB or P1 while the bulk is a rail, so these dummies are devices and the schematic holds them (the `_DUMMY` rows above). They change little in simulation. On the schematic with and without them, one ngspice run of benches/dc.sp at tt, 3.3 V and 27 C (outside CI, on 2026-12-25) gave the same I_REF (1.438411 uA), supply current (2.540483 uA) and V_SW error (4.300 uV), and output compliance of 0.0052779 % against 0.0052781 %.
 
@@ -64,36 +64,53 @@ MBP2 was chosen from three tries at the full set of corners and crossings (V_DS 
 
 At W 0.8 um every device keeps V_DS above vdss at 3.0 V and 3.6 V at the seven corners and at ss_cold and ff_hot, except the three that work in triode on purpose: MNC1 (the switch above), MS2 (a pull-up resistor) and MS3 (holding VSU at 1 mV to 5 mV). The least margins of the others are 290 mV (MN1), 540 mV (MN2), 980 mV (MNC2) and 630 mV (the leg cascodes at 1.65 V).
 
-The core runs at 0.479 uA at tt, not the 0.5 uA of the hand analysis, because the 16 segments add 30 contact heads to R_core (pending own:analysis:res_bias_heads) and MN2's body sits below its source. I_REF is therefore 1.438 uA at tt, 4 % below 1.5 uA.
+The hand analysis sizes R_core with its 32 contact heads (70 Ohm each at tt) and with MN2's drain at the level that MBN3 sets (0.81 V at tt), both as the block draws them. The first sizing counted neither, and the block ran at 0.479 uA of core current and 1.438 uA of I_REF at tt, 4 % low. In single runs of the hand analysis's core deck at tt on 2026-12-25, the heads took 1.8 % of the core current and MN2's drain, held at 0.8 V in the block against 1.5 V in the first sizing's run, 2.2 %. With both counted, R_core is 485.6 squares (125.5 kOhm) in place of 504, and I_REF is 1.4994 uA on the schematic and 1.4948 uA on the extracted layout at tt, against the sizing's 1.5 uA. Every other resistor that the hand analysis sizes (R_LARGE, R_X, the V_SW halves and the switch degeneration) counts its heads in the same way, in the segments named in analysis/sizing.tcl.
 
-Supply current by branch, VDD 3.3 V, legs at 1.65 V and not counted (uA):
+Supply current by branch on the schematic, from an ngspice operating point of each device's drain current (VDD 3.3 V, legs at 1.65 V and not counted, uA):
 
-| corner | MN1 branch | MN2 branch | VNC leg | VPC leg | MS2 | divider and leakage | total |
-|---|---|---|---|---|---|---|---|
-| tt | 0.479 | 0.479 | 0.482 | 0.487 | 0.067 | 0.545 | 2.540 |
-| ss_hot_rbcs | 0.699 | 0.699 | 0.702 | 0.707 | 0.044 | 0.913 | 3.764 |
+| corner | MN1 branch | MN2 branch | VNC leg | VPC leg | MS2, divider and leakage | total |
+|---|---|---|---|---|---|---|
+| tt | 0.500 | 0.500 | 0.503 | 0.508 | 0.613 | 2.623 |
+| ss_hot_rbcs | 0.729 | 0.729 | 0.732 | 0.736 | 0.960 | 3.886 |
+
+## Startup bench
+
+The startup bench ramps VDD from 0 V with every node at 0 V and holds each leg at VDD/2. It first records the ramp and 5 us after it with the time step held to 1/1000 of that span (6 ns after a 1 us ramp), and then the whole ramp and 100 us after it with a step of 0.2 us (or the fine step, where that is longer). The final leg currents come from the end of the whole record. t_settle is the last time a leg crosses into 2 % of its final value, interpolated between the two time points around the crossing, in the fine record or, after it, in the whole one.
+
+The first bench held one record to 1/20000 of its length and took the last point outside the band, so its figure lies up to one step (5.05 ns after a 1 us ramp) before the crossing. Both benches were run on the same extracted netlist (the sizing before the heads were counted), outside CI on 2026-12-25:
+
+| case | t_settle, first bench (us) | t_settle, this bench (us) | iref_ratio, first bench | iref_ratio, this bench | CPU a run, first bench / this bench (s) |
+|---|---|---|---|---|---|
+| tt, 1 us ramp | 2.0326 | 2.0365 | 0.9999972 | 0.999997 | 228 / 27 |
+| ss_hot_rbcs, 1 us ramp | 1.4620 | 1.4661 | 1.000002 | 0.999999 | 235 / 26 |
+| tt, 1 ms ramp | 0 | 0 | 0.9999972 | 0.999997 | 228 / 33 |
+| ss_hot_rbcs, 1 ms ramp | 0 | 0 | 1.000002 | 0.999999 | 228 / 31 |
+
+The first bench's CPU is 235 s for one run timed alone and 228 s on average over the four runs of one `signoff sim`, both on a shared machine.
+
+Each figure of this bench lies within one step of the first bench's. On the schematic at tt, the first bench gave 1.1002 us, this one 1.1043 us, and a record of 1/40000 steps 1.1059 us. A single record at 1/2000 of its length read the schematic 70 ns early at tt, because its 50 ns step damps the overshoot of the core's start. A whole record with a 2.2 us step through the 1 ms ramp stopped on a too small time step where the core starts, at ss_cold on the schematic and at ff_cold_rwcs under the start-up fault; with trtol 1 and the whole record's step as above, the 24 schematic cases of the corners and crossings and the 28 extracted runs of the spec and the fault ran through.
 
 ## Results on the schematic
 
-Every row was run on the schematic netlist at the seven corners of `signoff/bias.limits.toml`, before the layout was drawn. The command was `signoff run build/try/bias.toml -j 2 --out build/try/bias_run`, where `build/try/bias.toml` is `signoff/bias.toml` with `layout = ""`. Every binding row is met on the schematic, and spec stands open only because the layout is missing.
+Every row was run on the schematic netlist at the seven corners of `signoff/bias.limits.toml`, with `signoff sim build/try/bias.toml startup line temp dc --schematic -j 2`, where `build/try/bias.toml` is `signoff/bias.toml` with `layout = ""`. These runs are of the sizing that counts the resistor heads, on 2026-12-25. Every binding row is met on the schematic.
 
 | corner | I_REF (uA) | t_settle, 1 us ramp (us) | t_settle, 1 ms ramp (us) | iref_ratio, both ramps | line (%/V) | 125 C over -40 C | V_SW error (uV) | supply (uA) | compliance (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.438 | 1.28 | 0 | 1.0000 | 0.022 | 1.612 | 5.1 | 2.54 | 0.005 |
-| ss_hot | 1.678 | 1.53 | 0 | 1.0000 | 0.017 | 1.614 | 5.1 | 2.84 | 0.070 |
-| ff_cold | 1.292 | 1.07 | 0 | 1.0000 | 0.034 | 1.608 | 5.1 | 2.46 | 0.004 |
-| ss_hot_rbcs | 2.097 | 1.45 | 0 | 1.0000 | 0.013 | 1.605 | 5.1 | 3.76 | 0.135 |
-| ff_cold_rwcs | 1.030 | 1.15 | 0 | 1.0000 | 0.040 | 1.617 | 5.1 | 1.87 | 0.004 |
-| sf | 1.442 | 1.29 | 0 | 1.0000 | 0.022 | 1.611 | 5.1 | 2.54 | 0.005 |
-| fs | 1.435 | 1.27 | 0 | 1.0000 | 0.022 | 1.612 | 5.1 | 2.54 | 0.005 |
+| tt | 1.499 | 1.10 | 0 | 1.0000 | 0.021 | 1.610 | 5.1 | 2.62 | 0.006 |
+| ss_hot | 1.748 | 1.34 | 0 | 1.0000 | 0.017 | 1.613 | 5.1 | 2.94 | 0.079 |
+| ff_cold | 1.348 | 0.91 | 0 | 1.0000 | 0.032 | 1.607 | 5.1 | 2.54 | 0.003 |
+| ss_hot_rbcs | 2.187 | 1.28 | 0 | 1.0000 | 0.013 | 1.604 | 5.1 | 3.89 | 0.151 |
+| ff_cold_rwcs | 1.074 | 0.96 | 0 | 1.0000 | 0.039 | 1.615 | 5.1 | 1.92 | 0.004 |
+| sf | 1.503 | 1.11 | 0 | 1.0000 | 0.021 | 1.609 | 5.1 | 2.62 | 0.006 |
+| fs | 1.496 | 1.10 | 0 | 1.0000 | 0.021 | 1.611 | 5.1 | 2.62 | 0.006 |
 
-The limits are 20 us, 0.98 to 1.02, 2 %/V, 2.5, 30 mV, 5 uA and 2 %. The V_SW error is the worst of 3.0 V, 3.3 V and 3.6 V, and the supply current rises to 3.88 uA at 3.6 V at ss_hot_rbcs. A t_settle of 0 means every leg was within 2 % of its final value before the 1 ms ramp ended.
+The limits are 20 us, 0.98 to 1.02, 2 %/V, 2.5, 30 mV, 5 uA and 2 %. The V_SW error is the worst of 3.0 V, 3.3 V and 3.6 V, and the supply current rises to 4.00 uA at 3.6 V at ss_hot_rbcs. A t_settle of 0 means every leg was within 2 % of its final value before the 1 ms ramp ended.
 
 On the schematic, a first form of the fault startup_disabled (MS1's gate on VSS, schematic only) was caught by the same run: the leg current stays below 1 pA after both ramps at tt, ff_cold, ff_cold_rwcs, sf and fs (iref_ratio below 1e-6). At ss_hot and ss_hot_rbcs the core leaves the zero-current state on its own junction leakage at 125 C and reaches its full current, so the start-up device is needed only at the cooler corners.
 
 ## Layout
 
-`cells/bias/layout.tcl` draws the block from our generators, each device group in a subcell with its own guard ring, in two rows around a routing channel; every pin rises to Metal4 and onto one Metal5 track per net, and the seven ports are labelled on their Metal5 tracks. The core NMOS (MN1, MN2, MS3) share one common-centroid array (`DBBBBBBBBD DCCAACCD DBBBBBBBBD`, fingers W 5 / L 2 um) drawn by the split array (primitives/split_array.tcl), which gives each letter its own source; the cascodes and bias legs have arrays of their own; the PMOS mirror, its cascodes and the four I_REF legs are one cascoded mirror array (IREF1 to IREF4 share one centroid, 0.00 nm apart by our centroid check); MS2's eight gates in series come from the stack generator (primitives/stack.tcl); R_core is drawn as res_bias; each V_SW half is 24 rhigh segments of 38.875 um, split into two quarters placed A B B A with dummies at both ends. The cell is 217.60 um x 100.99 um (bias.area_um2 = 21975) with 1587 fF of extracted wiring.
+`cells/bias/layout.tcl` draws the block from our generators, each device group in a subcell with its own guard ring, in two rows around a routing channel; every pin rises to Metal4 and onto one Metal5 track per net, and the seven ports are labelled on their Metal5 tracks. The core NMOS (MN1, MN2, MS3) share one common-centroid array (`DBBBBBBBBD DCCAACCD DBBBBBBBBD`, fingers W 5 / L 2 um) drawn by the split array (primitives/split_array.tcl), which gives each letter its own source; the cascodes and bias legs have arrays of their own; the PMOS mirror, its cascodes and the four I_REF legs are one cascoded mirror array (IREF1 to IREF4 share one centroid, 0.00 nm apart by our centroid check); MS2's eight gates in series come from the stack generator (primitives/stack.tcl); R_core is drawn as res_bias; each V_SW half is 24 rhigh segments of 38.73 um, split into two quarters placed A B B A with dummies at both ends. The LEF is 217.06 um x 99.875 um, and signoff gives bias.area_um2 = 21850 and 1584 fF of extracted wiring.
 
 Both signoff's LVS and the kit's KLayout deck (`make klvs`) match the block. Runs of the KLayout deck on 2026-12-25, first as `make klvs` ran it and then with each fix tried in turn, showed three differences in its report:
 - The deck makes every labelled net of the layout's top cell a pin and merges no series resistors across a pin. The divider stayed four quarters of 466.5 um, split at VSW_UPPER and VSW_LOWER, while each schematic half merged into one resistor of 933 um. `checks/klvs.sh` now runs the deck with `--no_series_res` for every cell, so every segment is compared with its own.
@@ -102,39 +119,38 @@ Both signoff's LVS and the kit's KLayout deck (`make klvs`) match the block. Run
 
 ## Results on the extracted layout
 
-`signoff run signoff/bias.toml` on 2026-12-25: lock, lef, lvs, pex and drc pass, and every binding row is met at the seven corners on the RC-extracted netlist; the spec step took 547 s.
+`signoff run signoff/bias.toml -j 4` on 2026-12-25, on the sizing that counts the resistor heads and with the startup bench of fine and whole records: lock, rebuilt, lef, lvs, pex and drc pass, and every binding row is met at the seven corners on the RC-extracted netlist. The spec step took 454 s and the fault 98 s, on a machine shared with other runs. I_REF is 1.4948 uA at tt, 0.35 % below the sizing's 1.5 uA.
 
 | row | worst | where | limit |
 |---|---|---|---|
-| startup_time | 2.04 us | sf, 1 us ramp | at most 20 us |
+| startup_time | 2.02 us | sf, 1 us ramp | at most 20 us |
 | startup_final | 1.0000 | all | 0.98 to 1.02 |
-| line_sensitivity | 0.081 %/V | ff_cold_rwcs | at most 2 %/V |
-| temperature | 1.621 | ff_cold_rwcs | at most 2.5 |
+| line_sensitivity | 0.079 %/V | ff_cold_rwcs | at most 2 %/V |
+| temperature | 1.620 | ff_cold_rwcs | at most 2.5 |
 | vsw_error | 0.0061 mV | ss_hot_rbcs, 3.6 V | at most 30 mV |
-| supply_current | 3.66 uA | ss_hot_rbcs | at most 5 uA |
-| output_compliance | 0.107 % | ss_hot_rbcs | at most 2 % |
-| temperature_compensated (stretch) | 1.621 | ff_cold_rwcs | at most 1.5, missed |
+| supply_current | 3.78 uA | ss_hot_rbcs | at most 5 uA |
+| output_compliance | 0.118 % | ss_hot_rbcs | at most 2 % |
+| temperature_compensated (stretch) | 1.620 | ff_cold_rwcs | at most 1.5, missed |
 
 The fault startup_disabled is not caught on the layout. Its patch moves MS1's drain from VPG onto its own gate VSU in the schematic and in layout.tcl alike (the split array refuses a gate on its source, so tying the gate to VSS, as first written for the schematic alone, can't be drawn). With it, the extracted block still leaves the zero state after both ramps at all seven corners (I_REF 1.434 uA at tt after the 1 us ramp), while the schematic with MS1's gate on VSS stayed below 1 pA at tt. What starts the extracted block, parasitic coupling of the ramp into the core or a path through the drawn devices, is not traced; the row bias:faults:startup_disabled stands in signoff/pending.
 
 ## Supply crossings, outside CI
 
-The dc and startup benches were run once at the crossings at VDD 3.0 V, with `signoff sim build/try/bias_crossings.toml dc startup --schematic -j 2 --out build/try/bias_crossings`. That private configuration holds the binding rows of the locked file with these corners in place of its own: tt at 3.0 V (the typical corner the tool asks for), ss_cold (ss, -40 C, resistors and capacitors wcs), ff_hot (ff, 125 C, bcs), and the passives against the transistors, ss_cold_rbcs and ff_hot_rwcs. This is not part of CI.
+The dc and startup benches were run at the crossings at VDD 3.0 V, last on 2026-12-25 with the sizing that counts the resistor heads, with `signoff sim build/try/bias_crossings.toml dc startup --schematic -j 2`. That private configuration holds the binding rows of the locked file with these corners in place of its own: tt at 3.0 V (the typical corner the tool asks for), ss_cold (ss, -40 C, resistors and capacitors wcs), ff_hot (ff, 125 C, bcs), and the passives against the transistors, ss_cold_rbcs and ff_hot_rwcs. This is not part of CI.
 
 | corner | I_REF (uA) | supply at 3.0 V (uA) | V_SW error (uV) | compliance at 3.0 V (%) | compliance at 3.3 V (%) | t_settle, 1 us (us) | iref_ratio |
 |---|---|---|---|---|---|---|---|
-| tt_3v0 | 1.438 | 2.46 | 5.1 | 5.93 | 0.005 | 1.43 | 1.0000 |
-| ss_cold | 1.039 | 1.75 | 5.1 | 1.08 | 0.004 | 1.40 | 1.0000 |
-| ff_hot | 2.078 | 3.66 | 5.1 | 18.2 | 0.112 | 1.44 | 1.0000 |
-| ss_cold_rbcs | 1.306 | 2.33 | 5.1 | 2.13 | 0.004 | 1.33 | 1.0000 |
-| ff_hot_rwcs | 1.665 | 2.78 | 5.1 | 14.2 | 0.057 | 1.53 | 1.0000 |
+| tt_3v0 | 1.499 | 2.54 | 5.1 | 6.42 | 0.006 | 1.25 | 1.0000 |
+| ss_cold | 1.084 | 1.81 | 5.1 | 1.21 | 0.004 | 1.20 | 1.0000 |
+| ff_hot | 2.166 | 3.78 | 5.1 | 19.0 | 0.126 | 1.29 | 1.0000 |
+| ss_cold_rbcs | 1.364 | 2.41 | 5.1 | 2.39 | 0.004 | 1.15 | 1.0000 |
+| ff_hot_rwcs | 1.734 | 2.88 | 5.1 | 14.9 | 0.065 | 1.35 | 1.0000 |
 
-The supply current reaches 3.90 uA at ff_hot and 3.6 V. With the 1 ms ramp every corner settles before the ramp ends.
+The supply current reaches 4.02 uA at ff_hot and 3.6 V. With the 1 ms ramp every corner settles before the ramp ends.
 
 ## What is not met
 
-- Output compliance at VDD 3.0 V: with the pin at 2.8 V a leg keeps only 0.2 V, less than a mirror unit and a cascode need, so the leg current falls by 18.2 % at ff_hot and 5.9 % at tt. At 3.0 V a leg holds 2 % up to 2.67 V at ff_hot, 2.70 V at ff_hot_rwcs, 2.76 V at tt and 2.80 V at ss_cold_rbcs. The locked row is judged at 3.3 V, where it is met with 0.135 % at worst.
-- The stretch row temperature_compensated (1.5) is missed with 1.605 to 1.617: the core current is PTAT by design and rppd adds only 170 ppm/K.
-- I_REF is 1.438 uA at tt against the 1.5 uA of the sizing, from R_core's contact heads.
+- Output compliance at VDD 3.0 V: with the pin at 2.8 V a leg keeps only 0.2 V, less than a mirror unit and a cascode need, so the leg current falls by 19.0 % at ff_hot and 6.4 % at tt. At 3.0 V a leg holds 2 % up to 2.66 V at ff_hot, 2.69 V at ff_hot_rwcs, 2.75 V at tt and 2.79 V at ss_cold_rbcs (sweeps of IREF1 in 5 mV steps on the schematic). The locked row is judged at 3.3 V, where it is met with 0.151 % at worst on the schematic.
+- The stretch row temperature_compensated (1.5) is missed with 1.604 to 1.615 on the schematic: the core current is PTAT by design and rppd adds only 170 ppm/K.
 - The start-up fault is not caught on the extracted layout (see Results on the extracted layout).
 - No mismatch is simulated, so the V_SW error shows only the systematic part.

@@ -88,4 +88,4 @@ A PMOS pair of 20/1 um compares OUT with V_SW and steers I_REF between the two h
 
 ## Input capacitance of the N side
 
-No size of the N follower closes offset, bandwidth and input capacitance together (hand analysis, section N follower, and doc/sizing_attempts.md). The design meets the N offset by 0.22 mV at ff_cold and misses the input capacitance at 0.3 V by 1.5 fF and 1.7 fF at the hot corners. Driving the isolation from a copy of OUT, once proposed here, is withdrawn: within the 10 ns step OUT holds still, so the whole p-well junction would land on IN (review of the changed plan, C5). The largest part on IN at 0.3 V that the N side does not need is the P follower's NWell to the substrate (20.5 fF), counted with the plan's outline (1 um wider and 5 um longer than the gate) through the kit's deep-NWell model. The cin bench on the drawn wells is where the miss is settled; the row stays in the pending list with its best figure until then.
+No size of the N follower closes offset, bandwidth and input capacitance together (hand analysis, section N follower, and doc/sizing_attempts.md). The design meets the N offset by 0.18 mV at ff_cold and misses the input capacitance at 0.3 V by 1.5 fF and 1.7 fF at the hot corners. Driving the isolation from a copy of OUT, once proposed here, is withdrawn: within the 10 ns step OUT holds still, so the whole p-well junction would land on IN (review of the changed plan, C5). The largest part on IN at 0.3 V that the N side does not need is the P follower's NWell to the substrate (20.5 fF), counted with the plan's outline (1 um wider and 5 um longer than the gate) through the kit's deep-NWell model. The cin bench on the drawn wells is where the miss is settled; the row stays in the pending list with its best figure until then.

@@ -96,6 +96,11 @@ proc heads {corner kind} {
     return [dict get $sheets $corner $kind $width end]
 }
 
+# Resistance at a corner of squares drawn in segments
+proc resistor_ohms {corner kind squares segments} {
+    return [expr {$squares * [sheet $corner $kind] + $segments * [heads $corner $kind]}]
+}
+
 # Squares of a resistor of ohms at tt in the given segments
 proc resistor_squares {kind ohms segments} {
     global design
@@ -110,7 +115,7 @@ proc resistor_squares {kind ohms segments} {
 set core [choice core]
 foreach trial {first second} {
     set result [analysis::bias_core tt $core [file join $run_dir core_$trial]]
-    set trial_ohms [expr {[dict get $core squares] * [sheet tt rppd] + [dict get $core segments] * [heads tt rppd]}]
+    set trial_ohms [resistor_ohms tt rppd [dict get $core squares] [dict get $core segments]]
     set core_ohms [expr {$trial_ohms * [dict get $result tt icore] / [choice core_current]}]
     dict set core squares [dict get [resistor_squares rppd $core_ohms [dict get $core segments]] squares]
 }
@@ -322,7 +327,7 @@ set cbat_cap [mos_cap [choice cbat]]
 set rlarge [resistor rhigh [choice rlarge] [choice rlarge_segments]]
 set rx [dict create p [resistor [choice rx_kind] [choice rx_p] [choice rx_segments]] n [resistor [choice rx_kind] [choice rx_n] [choice rx_segments]]]
 set rcore [dict create squares [dict get $core squares] width [dict get $core width] \
-    ohms [expr {[dict get $core squares] * [sheet tt rppd] + [dict get $core segments] * [heads tt rppd]}]]
+    ohms [resistor_ohms tt rppd [dict get $core squares] [dict get $core segments]]]
 
 # V_SW divider: two equal rhigh halves whose current stays under the chosen
 # one at 3.6 V and the lowest sheet of any corner, heads counted. The
@@ -581,7 +586,7 @@ proc bias_parts {corner} {
     set icore [dict get $bias $corner icore]
     set vdd [dict get [analysis::corner $corner] vdd]
     return [dict create core [expr {2 * $icore}] cascode_leg $icore \
-        divider [expr {$vdd / ($divider_squares * [sheet $corner rhigh] + $divider_segments * [heads $corner rhigh])}]]
+        divider [expr {$vdd / [resistor_ohms $corner rhigh $divider_squares $divider_segments]}]]
 }
 
 # LOOPS IN THE HAND-OVER

@@ -15,7 +15,10 @@ eleg2 iref2 0 vdd 0 0.5
 eleg3 iref3 0 vdd 0 0.5
 eleg4 iref4 0 vdd 0 0.5
 
-* The zero-current state is a second solution; start the solver near the working one.
+* The zero-current state is a second solution; start the solver near the working
+* one. The ramps start from the operating point at VDD 0 V, where every node
+* is at 0 V, and not with uic: with uic ngspice takes the nodeset as the
+* starting state too (VNC at 0.17 V and VPC at -0.36 V at the first step).
 .nodeset v(xdut.vpg)={vdd - 0.95} v(xdut.na)=0.57 v(xdut.vnc)=1.6 v(xdut.vpc)={vdd - 1.25} v(xdut.vsu)=0
 
 * Trapezoidal integration rings in the capacitor currents once the nodes are
@@ -46,9 +49,9 @@ set whole_step = $&whole_step
 * one ends. Its step is 1/500 of the 100 us tail, or the fine step where that
 * is longer: through a 1 ms ramp a 2.2 us step stopped on a too small time
 * step where the core starts.
-tran $fine_step $fine_end uic
+tran $fine_step $fine_end
 set fine_plot = $curplot
-tran $whole_step $tstop uic
+tran $whole_step $tstop
 set whole_plot = $curplot
 
 * LAST 2 % CROSSING OF EACH LEG

@@ -2,7 +2,8 @@
 # piecewise-linear current sources, so every crossing time is known.
 
 # Stand-in with leg currents given as {dc pwl} pairs; a leg left out is open.
-proc startup_standin {legs} {
+# Extra lines go inside the subcircuit.
+proc startup_standin {legs {extra {}}} {
     set lines {".subckt bias vdd vss iref1 iref2 iref3 iref4 vsw"}
     set index 0
     foreach leg $legs {
@@ -13,7 +14,7 @@ proc startup_standin {legs} {
     foreach node {vsw vpg na vnc vpc vsu} {
         lappend lines "r$node $node vss 1meg"
     }
-    lappend lines ".ends"
+    lappend lines {*}$extra ".ends"
     return [join $lines \n]
 }
 
@@ -82,6 +83,15 @@ test startup_settle_after_fine_record {
     set slow {1u {0 0 1u 0.5u 20u 1u}}
     set t [dict get [startup_run slow [startup_standin [list $settled $settled $settled $slow]]] t_settle_us]
     assert {abs($t - 18.24) < 0.005} "t_settle_us $t, wanted 18.24"
+}
+
+# VNC, which the bench's nodeset sets to 1.6 V for the operating point,
+# starts the ramp at 0 V: from 1.6 V its 10 us decay through 1 uA/V into
+# IREF1 would settle the leg only some 43 us after the ramp.
+test startup_nodes_start_at_zero {
+    set memory [list "cvnc vnc vss 10p" "gvnc vdd iref1 vnc vss 1u"]
+    set t [dict get [startup_run zero_start [startup_standin [list $settled $settled $settled $settled] $memory]] t_settle_us]
+    assert {$t == 0} "t_settle_us $t, wanted 0"
 }
 
 # FINAL RATIO

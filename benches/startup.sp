@@ -22,8 +22,10 @@ eleg4 iref4 0 vdd 0 0.5
 .nodeset v(xdut.vpg)={vdd - 0.95} v(xdut.na)=0.57 v(xdut.vnc)=1.6 v(xdut.vpc)={vdd - 1.25} v(xdut.vsu)=0
 
 * Trapezoidal integration rings in the capacitor currents once the nodes are
-* still, by some 5 % of I_REF from step to step; Gear does not.
-.option method=gear trtol=1
+* still, by some 5 % of I_REF from step to step; Gear does not. With the
+* default reltol, ngspice stopped on a too small time step where the core
+* starts in the 1 ms ramp, at ff_cold_rwcs and ss_cold on the schematic.
+.option method=gear trtol=1 reltol=1e-4
 
 .control
 * OPERATING POINT AT THE FULL SUPPLY
@@ -47,8 +49,8 @@ set whole_step = $&whole_step
 * damps the core's overshoot: 50 ns settled the schematic 70 ns early at tt.
 * The whole record gives the final currents and any crossing after the fine
 * one ends. Its step is 1/500 of the 100 us tail, or the fine step where that
-* is longer: through a 1 ms ramp a 2.2 us step stopped on a too small time
-* step where the core starts.
+* is longer, so that it passes the core's start in the 1 ms ramp as the fine
+* record does.
 tran $fine_step $fine_end
 set fine_plot = $curplot
 tran $whole_step $tstop

@@ -297,17 +297,18 @@ foreach netlist {schematic extracted} {
 }
 
 # WHERE THE COUPLING LIES
-# Magic's C-only extraction of the whole block, of the PMOS mirror alone and of
-# the block without the mirror
+# Magic's C-only extraction of the whole block, of the PMOS mirror and the NMOS
+# cascode array alone, and of the block without the mirror
 set magic_dir [file join $scratch magic]
 file mkdir $magic_dir
 write_text [file join $magic_dir split.tcl] [join [list \
     "gds read [file join $faulty build gds bias.gds]" \
     "load bias_pmos_mirror" "select top cell" "flatten mirror_alone" \
+    "load bias_core_cascode" "select top cell" "flatten cascode_alone" \
     "load bias" "select top cell" "flatten whole_block" \
     "select cell bias_pmos_mirror_0" "delete" "select top cell" "flatten without_mirror" \
     "extract style ngspice()" \
-    "foreach name {whole_block mirror_alone without_mirror} {" \
+    "foreach name {whole_block mirror_alone cascode_alone without_mirror} {" \
     "    load \$name" "    extract all" "    ext2spice cthresh 0" "    ext2spice -o \$name.spice" "}" \
     "quit -noprompt"] \n]\n
 exec -ignorestderr sh -c "cd '$magic_dir' && magic -dnull -noconsole -rcfile \$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc split.tcl > split.log 2>&1"
@@ -511,7 +512,7 @@ foreach case $nodeset_cases log [lrange $logs [expr {$trace_count + 1}] end] {
 puts "\n## Wiring between VPG and N1 by part of the layout (fF)\n"
 puts "| extraction | VPG to N1 | VPG to VNC | N1 to IREF1 |"
 puts "|---|---|---|---|"
-foreach name {whole_block mirror_alone without_mirror} {
+foreach name {whole_block mirror_alone cascode_alone without_mirror} {
     set path [file join $magic_dir $name.spice]
     puts [format "| %s | %.1f | %.1f | %.1f |" $name [expr {[flat_coupling $path vpg n1] * 1e15}] \
         [expr {[flat_coupling $path vpg vnc] * 1e15}] [expr {[flat_coupling $path n1 iref1] * 1e15}]]

@@ -84,7 +84,7 @@ Every row was run on the schematic netlist at the seven corners of `signoff/bias
 
 The limits are 20 us, 0.98 to 1.02, 2 %/V, 2.5, 30 mV, 5 uA and 2 %. The V_SW error is the worst of 3.0 V, 3.3 V and 3.6 V, and the supply current rises to 3.88 uA at 3.6 V at ss_hot_rbcs. A t_settle of 0 means every leg was within 2 % of its final value before the 1 ms ramp ended.
 
-On the schematic, a first form of the fault startup_disabled (MS1's gate on VSS, schematic only) was caught by the same run: the leg current stays below 1 pA after both ramps at tt, ff_cold, ff_cold_rwcs, sf and fs (iref_ratio below 1e-6). At ss_hot and ss_hot_rbcs the core leaves the zero-current state on its own junction leakage at 125 C and reaches its full current, so the start-up device is needed only at the cooler corners.
+The fault startup_disabled moves MS1's drain from VPG onto its own gate VSU. On the schematic it is caught: `signoff sim signoff/bias.toml startup --schematic -j 3`, run on a copy of the tree with tests/faults/startup_disabled.patch applied, leaves I_REF below 1.1 pA after both ramps at tt, ff_cold, ff_cold_rwcs, sf and fs (iref_ratio at most 7.1e-7, 0.87 pA at tt after the 1 us ramp). At ss_hot and ss_hot_rbcs the core starts on its own during the 1 ms ramp, and 100 us after the 1 us ramp it has reached only 2.3 nA (iref_ratio 1.4e-3 and 1.1e-3). An earlier form of the fault, MS1's gate on VSS, was written for the schematic alone and was reported here to stay below 1 pA at tt as well. It can't be drawn, so it is no longer run.
 
 ## Layout
 
@@ -105,7 +105,79 @@ On the schematic, a first form of the fault startup_disabled (MS1's gate on VSS,
 | output_compliance | 0.107 % | ss_hot_rbcs | at most 2 % |
 | temperature_compensated (stretch) | 1.621 | ff_cold_rwcs | at most 1.5, missed |
 
-The fault startup_disabled is not caught on the layout. Its patch moves MS1's drain from VPG onto its own gate VSU in the schematic and in layout.tcl alike (the split array refuses a gate on its source, so tying the gate to VSS, as first written for the schematic alone, can't be drawn). With it, the extracted block still leaves the zero state after both ramps at all seven corners (I_REF 1.434 uA at tt after the 1 us ramp), while the schematic with MS1's gate on VSS stayed below 1 pA at tt. What starts the extracted block, parasitic coupling of the ramp into the core or a path through the drawn devices, is not traced; the row bias:faults:startup_disabled stands in signoff/pending. The kit's KLayout LVS deck does not match the block (own:klvs:bias), while signoff's LVS does.
+The kit's KLayout LVS deck does not match the block (own:klvs:bias), while signoff's LVS does.
+
+### Start-up fault on the extracted layout
+
+The fault startup_disabled is drawn in layout.tcl as in the schematic (the split array refuses a gate on its source, so the earlier form with MS1's gate on VSS can't be drawn). On the RC-extracted layout it is not caught: `signoff sim signoff/bias.toml startup --corner tt`, run on the patched copy, gives I_REF 1.434 uA and iref_ratio 1.0000 after both ramps (t_settle 2.15 us after the 1 us ramp). The block starts without MS1 because of wiring capacitance between VPG and N1, which the silicon has as well. The fault therefore stays a listed miss (bias:faults:startup_disabled).
+
+The trace is rerun with `tclsh benches/startup_trace.tcl [corner ...]` (all seven corners by default, about 15 minutes at three ngspice runs at a time). It rebuilds the patched copy under build/startup_trace from the committed tree with the fault's own make targets and `signoff extract`. It then runs the schematic and the extracted netlist, as extracted and with chosen capacitors scaled, removed or moved, and prints every figure below. Its decks differ from benches/startup.sp in two ways. They take steps of at most 1/2000 of the run and 1/50 of the ramp, not 20000 steps. They also have no .nodeset, because with the bench's .nodeset ngspice starts tran uic on the schematic from VNC 0.25 V, VPC -0.52 V and VPG -0.08 V instead of 0 V (first step, 10 ps; the extracted netlist starts from 0 V). On the faulty schematic the bench and the trace agree at every corner on whether the block starts.
+
+Capacitance of the core nets, in fF. The device figures are the schematic's MOS capacitances in the zero state at VDD 0.99 V in the 1 us ramp at tt. The wiring figures are the C cards of the extracted netlist, summed by pair of nets.
+
+| net | devices to VDD | devices to VSS | devices to other nets | wiring to VDD | wiring to VSS | wiring to other nets |
+|---|---|---|---|---|---|---|
+| VPG | 272.8 | 2.7 | VNC 4.1, PL1 to PL4 1.0 each | 86.4 | 7.1 | N1 49.6, VNC 23.5, P2 7.7, VPC 2.2 |
+| N1 | 0.6 | 3.1 | VNC 3.9 | 2.3 | 7.8 | VPG 49.6, IREF1 28.8, VNC 1.6, NA 1.3 |
+| NA | 0.0 | 294.2 | RS 31.5, D2 31.3, VSU 7.8, VNC 4.1 | 0.0 | 54.2 | D2 39.0, RS 5.9, VNC 5.5, N1 1.3 |
+| D2 | 0.0 | 30.1 | NA 31.3, VNC 4.1 | 0.0 | 8.6 | NA 39.0, VSU 19.5, VNB 15.8 |
+| RS | 0.0 | 26.9 | NA 31.5 | 0.0 | 32.5 | NA 5.9, D2 1.7 |
+| VNC | 42.7 | 67.7 | NA, VPG, D2, VNB 4.1 each | 15.2 | 27.2 | VPG 23.5, VNB 9.1, NA 5.5 |
+| VNB | 0.0 | 55.4 | VNC 4.1 | 0.3 | 49.7 | VPC 35.2, D2 15.8, VNC 9.1 |
+| VPC | 113.3 | 0.6 | PL1 to PL4 and IREF1 to IREF4 1.0 each | 41.3 | 24.7 | VNB 35.2, VNC 3.6 |
+| VSU | 0.1 | 8.6 | NA 7.8 | 0.9 | 33.0 | D2 19.5 |
+
+N1 stands out. Its devices give it 7.6 fF in all, while the wiring adds 78.4 fF to nets that rise with VDD (VPG and IREF1, which the bench holds at VDD/2). The trace splits the 49.6 fF between VPG and N1 by Magic extractions of parts of the layout:
+- 26.0 fF in the PMOS mirror array, whose leg buses for VPG and N1 run side by side in Metal2, 0.3 um apart, over the width of the array (about 170 um).
+- 11.0 fF in the NMOS cascode array, where they are the drains of MNC2 and MNC1.
+- About 12.7 fF in the routing of the top cell, where N1 and VPG have neighbouring Metal5 tracks (the block without the mirror has 23.7 fF).
+
+The extracted block leaves the zero state as follows (trace, tt, 1 us ramp):
+- From the first steps, N1 follows VDD at 0.66 of it, against 0.30 in the schematic, and VPG lags VDD by 9.5 % of VDD, against 2.1 %. N1 is the first core node to leave zero.
+- N1 is at 0.86 V at 0.42 us (VDD 1.38 V). VNC is then at 0.57 V, so MNC1 conducts and passes N1's charge to NA. By 0.72 us N1 has fallen to 0.33 V and NA has risen from 0.03 V to 0.32 V. In the schematic, N1 reaches only 0.30 V and lifts NA to 0.03 V.
+- With NA at 0.3 V, MN2 pulls VPG down (VDD - VPG from 0.14 V to 0.42 V) and the loop regenerates, since its gain is about K = 8 at small currents. I_REF stays above 10 % of its operating point from 1.26 us and is at 1.434 uA by 6 us.
+- The 1 ms ramp goes the same way, only slower. At 300 us (VDD 0.99 V) NA is at 0.067 V against 0.023 V in the schematic, and I_REF passes 10 % at 657 us (VDD 2.17 V).
+
+The runs that prove the path, at tt:
+
+| case | I_REF after the 1 us ramp (uA) | I_REF after the 1 ms ramp (uA) |
+|---|---|---|
+| extracted | 1.434 | 1.434 |
+| extracted, no wiring capacitance | 1.0e-6 | 6.2e-7 |
+| extracted, VPG's wiring to every net but VDD removed (97.7 fF) | -4.1e-6 | -1.3e-6 |
+| extracted, N1 to IREF1 removed | 1.434 | 1.434 |
+| extracted, VPG to N1 at 0.75, 0.5, 0.25 | 1.434 each | 1.434 each |
+| extracted, VPG to N1 removed | 2.5e-4 | 3.8e-4 |
+| extracted, VPG to N1 moved to VPG to VSS | 1.434 | 1.434 |
+| extracted, VPG to N1 moved to N1 to VDD | 1.434 | 1.434 |
+| schematic | 1.3e-6 | 7.6e-7 |
+| schematic, 10 fF VPG to N1 | 6.6e-6 | 1.1e-5 |
+| schematic, 20 fF VPG to N1 | 2.1e-4 | 1.139 |
+| schematic, 30 fF or 40 fF VPG to N1 | 1.438 | 1.438 |
+| schematic, 49.6 fF VPG to N1 | 1.438 | 1.438 |
+| schematic, 49.6 fF N1 to VDD | 1.438 | 1.438 |
+| schematic, 49.6 fF VPG to VSS | 0.012 | 1.438 |
+| schematic, all of VPG's extracted wiring (183.9 fF to 20 nets) | 1.438 | 1.438 |
+
+The capacitor acts at both of its ends, and the N1 end is the stronger. Moved to N1 to VDD, it starts the extracted block almost as fast as in place (I_REF above 10 % from 2.08 us after the 1 us ramp's start), and moved to VPG to VSS it starts it in 9.78 us. On the schematic, 49.6 fF from N1 to VDD starts the block after both ramps, and 49.6 fF from VPG to VSS only after the 1 ms ramp. VPG is held to VDD by 273 fF of PMOS gates, while N1 has 7.6 fF of its own.
+
+### Is MS1 needed at the specified corners and ramps
+
+On the extracted layout as drawn, no specified corner or ramp needs MS1. Without MS1 the block starts at all seven corners after both ramps, within 2.03 us of the start of the 1 us ramp and before the end of the 1 ms ramp. That start rests on about 50 fF of wiring that was not drawn for it, and at the fast cold corners its margin is small:
+
+| corner | extracted, 1 us / 1 ms ramp: I_REF above 10 % from | VPG to N1 at 0.75 | at 0.5 | at 0.25 | removed | schematic: least VPG to N1 that starts it after both ramps |
+|---|---|---|---|---|---|---|
+| tt | 1.26 us / 657 us | 2.92 us / 711 us | 10.9 us / 791 us | 67.9 us / 921 us | stays at zero | 30 fF |
+| ss_hot | 0.98 us / 340 us | 1.04 us / 353 us | 1.48 us / 368 us | 3.34 us / 389 us | 10.5 us / 417 us | 10 fF |
+| ff_cold | 2.03 us / 803 us | 9.13 us / 887 us | 88.7 us / 1020 us | stays at zero | stays at zero | 40 fF |
+| ss_hot_rbcs | 1.00 us / 340 us | 1.08 us / 353 us | 1.58 us / 368 us | 3.42 us / 389 us | 10.6 us / 417 us | 10 fF |
+| ff_cold_rwcs | 1.89 us / 803 us | 9.09 us / 887 us | 88.9 us / 1020 us | stays at zero | stays at zero | 40 fF |
+| sf | 1.32 us / 673 us | 3.26 us / 728 us | 12.5 us / 810 us | 75.7 us / 944 us | stays at zero | 30 fF |
+| fs | 1.20 us / 637 us | 2.54 us / 689 us | 8.96 us / 766 us | 55.9 us / 890 us | stays at zero | 30 fF |
+
+Times run from the start of the ramp. The schematic was tried with 10, 20, 30, 40 and 49.6 fF. "Stays at zero" means I_REF below 1 nA after both ramps.
+
+At ff_cold and ff_cold_rwcs the schematic needs 40 fF between VPG and N1 to start, and the layout gives 49.6 fF. With that wiring at half, I_REF passes 10 % only at 88.7 us, where startup_time allows 20 us after the ramp, and at a quarter the block stays at zero. No run covers a supply that starts from anything but 0 V with every node discharged. We therefore keep MS1 as the start-up device and do not count the wiring as one.
 
 ## Supply crossings, outside CI
 
@@ -126,5 +198,5 @@ The supply current reaches 3.90 uA at ff_hot and 3.6 V. With the 1 ms ramp every
 - Output compliance at VDD 3.0 V: with the pin at 2.8 V a leg keeps only 0.2 V, less than a mirror unit and a cascode need, so the leg current falls by 18.2 % at ff_hot and 5.9 % at tt. At 3.0 V a leg holds 2 % up to 2.67 V at ff_hot, 2.70 V at ff_hot_rwcs, 2.76 V at tt and 2.80 V at ss_cold_rbcs. The locked row is judged at 3.3 V, where it is met with 0.135 % at worst.
 - The stretch row temperature_compensated (1.5) is missed with 1.605 to 1.617: the core current is PTAT by design and rppd adds only 170 ppm/K.
 - I_REF is 1.438 uA at tt against the 1.5 uA of the sizing, from R_core's contact heads.
-- The start-up fault is not caught on the extracted layout (see Results on the extracted layout).
+- The start-up fault is not caught on the extracted layout, because 49.6 fF of wiring between VPG and N1 starts the block without MS1 at every corner (see Start-up fault on the extracted layout).
 - No mismatch is simulated, so the V_SW error shows only the systematic part.

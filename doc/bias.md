@@ -75,20 +75,20 @@ Supply current by branch on the schematic, from an ngspice operating point of ea
 
 ## Startup bench
 
-The startup bench ramps VDD from 0 V with every node at 0 V and holds each leg at VDD/2. It first records the ramp and 5 us after it with the time step held to 1/1000 of that span (6 ns after a 1 us ramp), and then the whole ramp and 100 us after it with a step of 0.2 us (or the fine step, where that is longer). The final leg currents come from the end of the whole record. t_settle is the last time a leg crosses into 2 % of its final value, interpolated between the two time points around the crossing, in the fine record or, after it, in the whole one.
+The startup bench ramps VDD from 0 V and holds each leg at VDD/2. Each record starts from the operating point at VDD 0 V, where every node is at 0 V. The first bench started with uic, and ngspice then took the operating point's nodeset as the starting state too (VNC at 0.17 V and VPC at -0.36 V at the first step on the schematic). It first records the ramp and 5 us after it with the time step held to 1/1000 of that span (6 ns after a 1 us ramp), and then the whole ramp and 100 us after it with a step of 0.2 us (or the fine step, where that is longer). The final leg currents come from the end of the whole record. t_settle is the last time a leg crosses into 2 % of its final value, interpolated between the two time points around the crossing, in the fine record or, after it, in the whole one.
 
 The first bench held one record to 1/20000 of its length and took the last point outside the band, so its figure lies up to one step (5.05 ns after a 1 us ramp) before the crossing. Both benches were run on the same extracted netlist (the sizing before the heads were counted), outside CI on 2026-12-25:
 
 | case | t_settle, first bench (us) | t_settle, this bench (us) | iref_ratio, first bench | iref_ratio, this bench | CPU a run, first bench / this bench (s) |
 |---|---|---|---|---|---|
-| tt, 1 us ramp | 2.0326 | 2.0365 | 0.9999972 | 0.999997 | 228 / 27 |
-| ss_hot_rbcs, 1 us ramp | 1.4620 | 1.4661 | 1.000002 | 0.999999 | 235 / 26 |
-| tt, 1 ms ramp | 0 | 0 | 0.9999972 | 0.999997 | 228 / 33 |
-| ss_hot_rbcs, 1 ms ramp | 0 | 0 | 1.000002 | 0.999999 | 228 / 31 |
+| tt, 1 us ramp | 2.0326 | 2.0359 | 0.9999972 | 0.999997 | 228 / 34 |
+| ss_hot_rbcs, 1 us ramp | 1.4620 | 1.4660 | 1.000002 | 0.999999 | 235 / 32 |
+| tt, 1 ms ramp | 0 | 0 | 0.9999972 | 0.999997 | 228 / 48 |
+| ss_hot_rbcs, 1 ms ramp | 0 | 0 | 1.000002 | 0.999999 | 228 / 40 |
 
 The first bench's CPU is 235 s for one run timed alone and 228 s on average over the four runs of one `signoff sim`, both on a shared machine.
 
-Each figure of this bench lies within one step of the first bench's. On the schematic at tt, the first bench gave 1.1002 us, this one 1.1043 us, and a record of 1/40000 steps 1.1059 us. A single record at 1/2000 of its length read the schematic 70 ns early at tt, because its 50 ns step damps the overshoot of the core's start. A whole record with a 2.2 us step through the 1 ms ramp stopped on a too small time step where the core starts, at ss_cold on the schematic and at ff_cold_rwcs under the start-up fault; with trtol 1 and the whole record's step as above, the 24 schematic cases of the corners and crossings and the 28 extracted runs of the spec and the fault ran through.
+Each settling time of this bench lies within one step of the first bench's, 3.3 ns and 4.0 ns after it. On the extracted netlist the uic start made no difference (2.03654 us with it against 2.03651 us without, at tt with the default reltol); on the schematic it did, and the schematic figures below are of the present start. In the same uic runs on the schematic at tt, a single record at 1/2000 of its length read the settling 70 ns early against the first bench, because its 50 ns step damps the overshoot of the core's start. Through the 1 ms ramp, ngspice stopped on a too small time step where the core starts in some runs: with a whole record of 2.2 us steps at ss_cold on the schematic and at ff_cold_rwcs under the start-up fault, and with the default reltol at ff_cold_rwcs on the schematic. With reltol 1e-4, trtol 1 and the whole record's step as above, every run below ran through: the 24 schematic cases of the corners and crossings, and the spec and fault runs of `signoff run`.
 
 ## Results on the schematic
 
@@ -96,17 +96,17 @@ Every row was run on the schematic netlist at the seven corners of `signoff/bias
 
 | corner | I_REF (uA) | t_settle, 1 us ramp (us) | t_settle, 1 ms ramp (us) | iref_ratio, both ramps | line (%/V) | 125 C over -40 C | V_SW error (uV) | supply (uA) | compliance (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.499 | 1.10 | 0 | 1.0000 | 0.021 | 1.610 | 5.1 | 2.62 | 0.006 |
-| ss_hot | 1.748 | 1.34 | 0 | 1.0000 | 0.017 | 1.613 | 5.1 | 2.94 | 0.079 |
-| ff_cold | 1.348 | 0.91 | 0 | 1.0000 | 0.032 | 1.607 | 5.1 | 2.54 | 0.003 |
-| ss_hot_rbcs | 2.187 | 1.28 | 0 | 1.0000 | 0.013 | 1.604 | 5.1 | 3.89 | 0.151 |
-| ff_cold_rwcs | 1.074 | 0.96 | 0 | 1.0000 | 0.039 | 1.615 | 5.1 | 1.92 | 0.004 |
-| sf | 1.503 | 1.11 | 0 | 1.0000 | 0.021 | 1.609 | 5.1 | 2.62 | 0.006 |
-| fs | 1.496 | 1.10 | 0 | 1.0000 | 0.021 | 1.611 | 5.1 | 2.62 | 0.006 |
+| tt | 1.499 | 1.07 | 0 | 1.0000 | 0.021 | 1.610 | 5.1 | 2.62 | 0.006 |
+| ss_hot | 1.748 | 1.32 | 0 | 1.0000 | 0.017 | 1.613 | 5.1 | 2.94 | 0.079 |
+| ff_cold | 1.348 | 0.88 | 0 | 1.0000 | 0.032 | 1.607 | 5.1 | 2.54 | 0.003 |
+| ss_hot_rbcs | 2.187 | 1.26 | 0 | 1.0000 | 0.013 | 1.604 | 5.1 | 3.89 | 0.151 |
+| ff_cold_rwcs | 1.074 | 0.93 | 0 | 1.0000 | 0.039 | 1.615 | 5.1 | 1.92 | 0.004 |
+| sf | 1.503 | 1.07 | 0 | 1.0000 | 0.021 | 1.609 | 5.1 | 2.62 | 0.006 |
+| fs | 1.496 | 1.07 | 0 | 1.0000 | 0.021 | 1.611 | 5.1 | 2.62 | 0.006 |
 
 The limits are 20 us, 0.98 to 1.02, 2 %/V, 2.5, 30 mV, 5 uA and 2 %. The V_SW error is the worst of 3.0 V, 3.3 V and 3.6 V, and the supply current rises to 4.00 uA at 3.6 V at ss_hot_rbcs. A t_settle of 0 means every leg was within 2 % of its final value before the 1 ms ramp ended.
 
-The fault startup_disabled moves MS1's drain from VPG onto its own gate VSU. On the schematic it is caught: `signoff sim signoff/bias.toml startup --schematic -j 3`, run on a copy of the tree with tests/faults/startup_disabled.patch applied, leaves I_REF below 1.1 pA after both ramps at tt, ff_cold, ff_cold_rwcs, sf and fs (iref_ratio at most 7.1e-7, 0.87 pA at tt after the 1 us ramp). At ss_hot and ss_hot_rbcs the core starts on its own during the 1 ms ramp, and 100 us after the 1 us ramp it has reached only 2.3 nA (iref_ratio 1.4e-3 and 1.1e-3). An earlier form of the fault, MS1's gate on VSS, was written for the schematic alone and was reported here to stay below 1 pA at tt as well. It can't be drawn, so it is no longer run.
+The fault startup_disabled moves MS1's drain from VPG onto its own gate VSU. On the schematic it is caught: `signoff sim` of the startup bench with `--schematic`, run on a copy of the tree with tests/faults/startup_disabled.patch applied (present bench and sizing, 2026-12-25), leaves I_REF below 5.2 pA after both ramps at tt, ff_cold, ff_cold_rwcs, sf and fs (iref_ratio at most 3.4e-6, 2.7 pA at tt after the 1 us ramp). At ss_hot and ss_hot_rbcs the core starts on its own during the 1 ms ramp, and 100 us after the 1 us ramp it has reached only 1.8 nA (iref_ratio 1.0e-3 and 8.2e-4). An earlier form of the fault, MS1's gate on VSS, was written for the schematic alone and was reported here to stay below 1 pA at tt as well. It can't be drawn, so it is no longer run.
 
 ## Layout
 
@@ -119,7 +119,7 @@ Both signoff's LVS and the kit's KLayout deck (`make klvs`) match the block. Run
 
 ## Results on the extracted layout
 
-`signoff run signoff/bias.toml -j 4` on 2026-12-25, on the sizing that counts the resistor heads and with the startup bench of fine and whole records: lock, rebuilt, lef, lvs, pex and drc pass, and every binding row is met at the seven corners on the RC-extracted netlist. The spec step took 454 s and the fault 98 s, on a machine shared with other runs. I_REF is 1.4948 uA at tt, 0.35 % below the sizing's 1.5 uA.
+`signoff run signoff/bias.toml -j 5` on 2026-12-25, on the sizing that counts the resistor heads and with the present startup bench: lock, rebuilt, lef, lvs, pex and drc pass, and every binding row is met at the seven corners on the RC-extracted netlist. The spec step took 389 s and the fault 121 s, on a machine shared with other runs. I_REF is 1.4948 uA at tt, 0.35 % below the sizing's 1.5 uA.
 
 | row | worst | where | limit |
 |---|---|---|---|
@@ -134,9 +134,9 @@ Both signoff's LVS and the kit's KLayout deck (`make klvs`) match the block. Run
 
 ### Start-up fault on the extracted layout
 
-The fault startup_disabled is drawn in layout.tcl as in the schematic (the split array refuses a gate on its source, so the earlier form with MS1's gate on VSS can't be drawn). On the RC-extracted layout it is not caught: `signoff sim signoff/bias.toml startup --corner tt`, run on the patched copy, gives I_REF 1.434 uA and iref_ratio 1.0000 after both ramps (t_settle 2.15 us after the 1 us ramp). The block starts without MS1 because of wiring capacitance between VPG and N1, which the silicon has as well. The fault therefore stays a listed miss (bias:faults:startup_disabled).
+The fault startup_disabled is drawn in layout.tcl as in the schematic (the split array refuses a gate on its source, so the earlier form with MS1's gate on VSS can't be drawn). On the RC-extracted layout it is not caught: `signoff sim signoff/bias.toml startup --corner tt`, run on the patched copy, gives I_REF 1.434 uA and iref_ratio 1.0000 after both ramps (t_settle 2.15 us after the 1 us ramp). The trace below was run at commit 045fe80, on the sizing before the resistor heads were counted (I_REF 1.434 uA at tt), with the first startup bench. On the present sizing and bench, the fault run of the same `signoff run` finds the faulty extracted block started at all seven corners after both ramps as well (I_REF 1.4948 uA and iref_ratio 0.999999 at tt). The block starts without MS1 because of wiring capacitance between VPG and N1, which the silicon has as well. The fault therefore stays a listed miss (bias:faults:startup_disabled).
 
-The trace is rerun with `tclsh benches/startup_trace.tcl [corner ...]` (all seven corners by default, about 15 minutes at three ngspice runs at a time). It rebuilds the patched copy under build/startup_trace from the committed tree with the fault's own make targets and `signoff extract`. It then runs the schematic and the extracted netlist, as extracted and with chosen capacitors scaled, removed or moved, and prints every figure below. Its decks differ from benches/startup.sp in two ways. They take steps of at most 1/2000 of the run and 1/50 of the ramp, not 20000 steps. They also have no .nodeset, because with the bench's .nodeset ngspice starts tran uic on the schematic from VNC 0.25 V, VPC -0.52 V and VPG -0.08 V instead of 0 V (first step, 10 ps; the extracted netlist starts from 0 V). On the faulty schematic the bench and the trace agree at every corner on whether the block starts.
+The trace is rerun with `tclsh benches/startup_trace.tcl [corner ...]` (all seven corners by default, about 15 minutes at three ngspice runs at a time). It rebuilds the patched copy under build/startup_trace from the committed tree with the fault's own make targets and `signoff extract`. It then runs the schematic and the extracted netlist, as extracted and with chosen capacitors scaled, removed or moved, and prints every figure below. Its decks differ from benches/startup.sp in two ways. They take steps of at most 1/2000 of the run and 1/50 of the ramp, not 20000 steps. They also have no .nodeset, because with the first bench's .nodeset ngspice started tran uic on the schematic from VNC 0.25 V, VPC -0.52 V and VPG -0.08 V instead of 0 V (first step, 10 ps; the extracted netlist started from 0 V). The bench now starts its ramps from the operating point at VDD 0 V. On the faulty schematic the trace, the first bench and the present bench agree at every corner on whether the block starts.
 
 Capacitance of the core nets, in fF. The device figures are the schematic's MOS capacitances in the zero state at VDD 0.99 V in the 1 us ramp at tt. The wiring figures are the C cards of the extracted netlist, summed by pair of nets.
 
@@ -210,11 +210,11 @@ The dc and startup benches were run at the crossings at VDD 3.0 V, last on 2026-
 
 | corner | I_REF (uA) | supply at 3.0 V (uA) | V_SW error (uV) | compliance at 3.0 V (%) | compliance at 3.3 V (%) | t_settle, 1 us (us) | iref_ratio |
 |---|---|---|---|---|---|---|---|
-| tt_3v0 | 1.499 | 2.54 | 5.1 | 6.42 | 0.006 | 1.25 | 1.0000 |
-| ss_cold | 1.084 | 1.81 | 5.1 | 1.21 | 0.004 | 1.20 | 1.0000 |
-| ff_hot | 2.166 | 3.78 | 5.1 | 19.0 | 0.126 | 1.29 | 1.0000 |
-| ss_cold_rbcs | 1.364 | 2.41 | 5.1 | 2.39 | 0.004 | 1.15 | 1.0000 |
-| ff_hot_rwcs | 1.734 | 2.88 | 5.1 | 14.9 | 0.065 | 1.35 | 1.0000 |
+| tt_3v0 | 1.499 | 2.54 | 5.1 | 6.42 | 0.006 | 1.20 | 1.0000 |
+| ss_cold | 1.084 | 1.81 | 5.1 | 1.21 | 0.004 | 1.15 | 1.0000 |
+| ff_hot | 2.166 | 3.78 | 5.1 | 19.0 | 0.126 | 1.27 | 1.0000 |
+| ss_cold_rbcs | 1.364 | 2.41 | 5.1 | 2.39 | 0.004 | 1.10 | 1.0000 |
+| ff_hot_rwcs | 1.734 | 2.88 | 5.1 | 14.9 | 0.065 | 1.33 | 1.0000 |
 
 The supply current reaches 4.02 uA at ff_hot and 3.6 V. With the 1 ms ramp every corner settles before the ramp ends.
 

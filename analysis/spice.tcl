@@ -72,6 +72,7 @@ proc analysis::spice_run_all {jobs} {
     }
     set env(PDK) ihp-sg13g2
     set env(OMP_NUM_THREADS) 1
+    set env(OMP_WAIT_POLICY) passive
     foreach job $jobs {
         deck_write {*}$job
     }

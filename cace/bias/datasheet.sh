@@ -9,7 +9,7 @@ doc=${DATASHEET:-$root/doc/bias_datasheet.md}
 # KIT SETUP
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
+export OMP_NUM_THREADS=1 OMP_WAIT_POLICY=passive
 # The bias schematic places cells of its own, such as res_bias
 export XSCHEM_USER_LIBRARY_PATH=$root/cells
 if [ -z "${HOME:-}" ]; then

@@ -34,55 +34,54 @@ set crossing_3u6 {1u {0 0 2u 0.9u 4u 1u}}
 set crossing_5u6 {1u {0 0 4u 0.9u 6u 1u}}
 
 # SETTLING TIME
+# The settling time of four legs must be expect us, within 5 ns, or exactly 0.
+proc startup_settles {name legs expect {extra {}}} {
+    set t [dict get [startup_run $name [startup_standin $legs $extra]] t_settle_us]
+    if {$expect == 0} {
+        assert {$t == 0} "t_settle_us $t, wanted 0"
+    } else {
+        assert {abs($t - $expect) < 0.005} "t_settle_us $t, wanted $expect"
+    }
+}
+
+# 0.98 uA at 3.6 us, 2.6 us after the ramp
 test startup_settle_interpolated {
-    set figures [startup_run settle [startup_standin [list $crossing_3u6 $settled $settled $settled]]]
-    set t [dict get $figures t_settle_us]
-    assert {abs($t - 2.6) < 0.005} "t_settle_us $t, wanted 2.6 (0.98 uA at 3.6 us, ramp ends at 1 us)"
-    assert {abs([dict get $figures iref_ratio] - 1) < 1e-6}
+    startup_settles settle [list $crossing_3u6 $settled $settled $settled] 2.6
 }
 
 test startup_settle_latest_leg_first {
-    set t [dict get [startup_run latest_first [startup_standin [list $crossing_5u6 $crossing_3u6 $settled $settled]]] t_settle_us]
-    assert {abs($t - 4.6) < 0.005} "t_settle_us $t, wanted 4.6"
+    startup_settles latest_first [list $crossing_5u6 $crossing_3u6 $settled $settled] 4.6
 }
 
 test startup_settle_latest_leg_last {
-    set t [dict get [startup_run latest_last [startup_standin [list $settled $settled $crossing_3u6 $crossing_5u6]]] t_settle_us]
-    assert {abs($t - 4.6) < 0.005} "t_settle_us $t, wanted 4.6"
+    startup_settles latest_last [list $settled $settled $crossing_3u6 $crossing_5u6] 4.6
 }
 
 test startup_settled_before_ramp_end {
-    set t [dict get [startup_run early [startup_standin [list $settled $settled $settled $settled]]] t_settle_us]
-    assert {$t == 0} "t_settle_us $t, wanted 0"
+    startup_settles early [list $settled $settled $settled $settled] 0
 }
 
 # A dip to 2.1 % below the final value at 10 us, after the fine record,
 # counts; one to 1.9 % does not.
 test startup_dip_past_band {
     set dip {1u {0 0 0.5u 1u 9u 1u 10u 0.979u 11u 1u}}
-    set t [dict get [startup_run dip_past [startup_standin [list $settled $dip $settled $settled]]] t_settle_us]
-    set expect [expr {10 + 0.001 / 0.021 - 1}]
-    assert {abs($t - $expect) < 0.005} "t_settle_us $t, wanted $expect"
+    startup_settles dip_past [list $settled $dip $settled $settled] [expr {10 + 0.001 / 0.021 - 1}]
 }
 
 test startup_dip_inside_band {
     set dip {1u {0 0 0.5u 1u 9u 1u 10u 0.981u 11u 1u}}
-    set t [dict get [startup_run dip_inside [startup_standin [list $settled $dip $settled $settled]]] t_settle_us]
-    assert {$t == 0} "t_settle_us $t, wanted 0"
+    startup_settles dip_inside [list $settled $dip $settled $settled] 0
 }
 
 test startup_dip_in_fine_record {
     set dip {1u {0 0 0.5u 1u 3u 1u 4u 0.979u 5u 1u}}
-    set t [dict get [startup_run dip_fine [startup_standin [list $settled $settled $dip $settled]]] t_settle_us]
-    set expect [expr {4 + 0.001 / 0.021 - 1}]
-    assert {abs($t - $expect) < 0.005} "t_settle_us $t, wanted $expect"
+    startup_settles dip_fine [list $settled $settled $dip $settled] [expr {4 + 0.001 / 0.021 - 1}]
 }
 
 # Still 4 % low where the fine record ends, 0.98 uA at 19.24 us
 test startup_settle_after_fine_record {
     set slow {1u {0 0 1u 0.5u 20u 1u}}
-    set t [dict get [startup_run slow [startup_standin [list $settled $settled $settled $slow]]] t_settle_us]
-    assert {abs($t - 18.24) < 0.005} "t_settle_us $t, wanted 18.24"
+    startup_settles slow [list $settled $settled $settled $slow] 18.24
 }
 
 # VNC, which the bench's nodeset sets to 1.6 V for the operating point,
@@ -90,8 +89,7 @@ test startup_settle_after_fine_record {
 # IREF1 would settle the leg only some 43 us after the ramp.
 test startup_nodes_start_at_zero {
     set memory [list "cvnc vnc vss 10p" "gvnc vdd iref1 vnc vss 1u"]
-    set t [dict get [startup_run zero_start [startup_standin [list $settled $settled $settled $settled] $memory]] t_settle_us]
-    assert {$t == 0} "t_settle_us $t, wanted 0"
+    startup_settles zero_start [list $settled $settled $settled $settled] 0 $memory
 }
 
 # FINAL RATIO

@@ -11,7 +11,7 @@ LEFS := $(CELLS:%=lef/%.lef)
 
 .SECONDEXPANSION:
 
-.PHONY: all gds netlists lef signoff test analysis attempts check-rings check-centroid klvs check-lu-b check-wide-metal check-rules checks cells datasheet test-cace clean
+.PHONY: all gds netlists lef signoff test analysis attempts check-rings check-centroid klvs check-lu-b check-wide-metal check-rules checks datasheet test-cace clean
 
 all: gds netlists
 
@@ -85,10 +85,6 @@ datasheet: $(CACE_VENV)/bin/cace build/netlists/bias.spice
 # Tests of the datasheet's own scripts (figure reader, limits against the lock)
 test-cace: $(CACE_VENV)/bin/cace
 	$(CACE_VENV)/bin/python -m unittest discover -s cace/bias/scripts -p 'test_*.py'
-
-# The cells of the library, for scripts
-cells:
-	@echo $(CELLS)
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

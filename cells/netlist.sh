@@ -39,7 +39,7 @@ rm -f "$netlist"
 # simulated. Undo in memory lets parallel runs share one ~/.xschem.
 status=0
 xschem -n -s -q -x --rcfile "$rcfile" \
-    --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 0; set spiceprefix 1' \
+    --tcl "set undo_type memory; set top_is_subckt 1; set lvs_netlist 0; set spiceprefix 1; append XSCHEM_LIBRARY_PATH :$root/cells" \
     -o "$out_dir" -N "$cell.spice" "$schematic" > "$log" 2>&1 || status=$?
 
 # CHECKS

@@ -47,6 +47,11 @@ build/netlists/%.spice: cells/netlist.sh $$(wildcard cells/$$*/$$*.sch)
 build/netlists/%.cdl: cells/klvs_netlist.sh $$(wildcard cells/$$*/$$*.sch)
 	cells/klvs_netlist.sh $*
 
+# Well junctions for the buffer's schematic testbenches, on the hand analysis's outlines
+build/buffer/wells_schematic.sp: benches/buffer/wells.tcl analysis/sizing.tcl analysis/junctions.tcl
+	@mkdir -p $(@D)
+	tclsh benches/buffer/wells.tcl $@
+
 # OWN CHECKS
 # Every device of every built layout inside a closed guard ring of the right type
 check-rings: gds

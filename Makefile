@@ -6,14 +6,14 @@ CONFIGS := signoff/primitives.toml signoff/bias.toml signoff/buffer.toml
 GENERATORS := $(wildcard primitives/*.tcl)
 
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlists/%.spice)
+NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/buffer.spice
 LEFS := $(CELLS:%=lef/%.lef)
 
 .SECONDEXPANSION:
 
 .PHONY: all gds netlists lef signoff test analysis attempts check-rings check-centroid klvs check-lu-b check-wide-metal check-rules checks datasheet test-cace clean
 
-all: gds netlists
+all: gds netlists build/buffer/wells_schematic.sp
 
 gds: $(GDS)
 
@@ -46,6 +46,9 @@ build/netlists/%.spice: cells/netlist.sh $$(wildcard cells/$$*/$$*.sch)
 # Netlist for the kit's KLayout LVS deck (lvs_netlist form)
 build/netlists/%.cdl: cells/klvs_netlist.sh $$(wildcard cells/$$*/$$*.sch)
 	cells/klvs_netlist.sh $*
+
+# The buffer's schematic holds the primitives' symbols and schematics
+build/netlists/buffer.spice: $(foreach cell,pair_nmos_sink pair_nmos_follower cap_bat res_large,cells/$(cell)/$(cell).sch cells/$(cell)/$(cell).sym) cells/buffer/buffer.sym
 
 # Well junctions for the buffer's schematic testbenches, on the hand analysis's outlines
 build/buffer/wells_schematic.sp: benches/buffer/wells.tcl analysis/sizing.tcl analysis/junctions.tcl

@@ -96,7 +96,7 @@ proc offset_standin {error} {
 }
 
 proc offset_run {name error} {
-    return [buffer_run offset $name [offset_standin $error] {offset_max_mv offset_low_mv offset_high_mv error_at_0p2_mv error_at_3p1_mv}]
+    return [buffer_run offset $name [offset_standin $error] {offset_max_mv offset_low_mv offset_high_mv out_minus_in_0p2_mv out_minus_in_3p1_mv}]
 }
 
 # 18 mV of either sign against 12 mV of the other: offset_max_mv 18
@@ -127,12 +127,12 @@ foreach {name spike center expect} {
     }} $name $spike $center $expect]
 }
 
-# 22 mV at 0.2 V and -27 mV at 3.1 V: error_at_0p2_mv 22, error_at_3p1_mv -27,
+# 22 mV at 0.2 V and -27 mV at 3.1 V: out_minus_in_0p2_mv 22, out_minus_in_3p1_mv -27,
 # offset_max_mv 27
-test buffer_offset_error_at_range_ends {
+test buffer_offset_range_ends {
     set error "[standin_triangle 10m 1.65 0.1] + [standin_triangle 22m 0.2 0.005] + [standin_triangle -27m 3.1 0.005]"
     set figures [offset_run range_ends $error]
-    buffer_near $figures {error_at_0p2_mv 22 error_at_3p1_mv -27 offset_max_mv 27} 0.01
+    buffer_near $figures {out_minus_in_0p2_mv 22 out_minus_in_3p1_mv -27 offset_max_mv 27} 0.01
 }
 
 # 25 mV at 0.1 V and -35 mV at 3.2 V, both gone 50 mV inside the sweep:

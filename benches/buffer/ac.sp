@@ -14,7 +14,6 @@ vdd vdd 0 {vdd}
 vin in 0 dc {vin} ac 1
 cload out 0 {cload}
 
-.nodeset v(xbias.vpg)={vdd - 0.95} v(xbias.na)=0.57 v(xbias.vnc)=1.6 v(xbias.vpc)={vdd - 1.25} v(xbias.vsu)=0
 
 
 .control

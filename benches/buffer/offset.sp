@@ -13,7 +13,6 @@ xdut in out iref vsw vdd 0 buffer
 vdd vdd 0 {vdd}
 vin in 0 0.1
 
-.nodeset v(xbias.vpg)={vdd - 0.95} v(xbias.na)=0.57 v(xbias.vnc)=1.6 v(xbias.vpc)={vdd - 1.25} v(xbias.vsu)=0
 
 .save all @n.xdut.xmpqp.nsg13_hv_pmos[ids] @n.xdut.xmnrtp_t.nsg13_hv_nmos[ids] @n.xdut.xmnswp.nsg13_hv_nmos[ids]
 + @n.xdut.xmpf.nsg13_hv_pmos[ids] @n.xdut.xmprp.nsg13_hv_pmos[ids]

@@ -14,7 +14,6 @@ vstep drive 0 pulse(0.2 3.1 1u 1n 1n 20u 100u)
 rsource drive in 100k
 cload out 0 {cload}
 
-.nodeset v(xbias.vpg)={vdd - 0.95} v(xbias.na)=0.57 v(xbias.vnc)=1.6 v(xbias.vpc)={vdd - 1.25} v(xbias.vsu)=0
 
 .option method=gear
 

@@ -47,15 +47,15 @@ set groups {
         {MPCGP_T     pmos {D GP G NPD S pcgp B VDD}        {w 1.5625u l 10u}}
         {MPCGP_B     pmos {D pcgp G NPD S VDD B VDD}       {w 1.5625u l 10u}}
     }
-    {P half: X node to the hold diode through R_X (875.2 squares of rppd), feedback device and its series switch} {
-        {RXP[0:15]   rppd {P XP,rxp[1:15] M rxp[1:15],HP}  {w 0.5e-6 l 27.35e-6}}
+    {P half: X node to the hold diode through R_X (787.68 squares of rppd), feedback device and its series switch} {
+        {RXP[0:15]   rppd {P XP,rxp[1:15] M rxp[1:15],HP}  {w 0.5e-6 l 24.615e-6}}
         {MNHP        nmos {D HP G HP S VSS B VSS}          {w 2u l 0.5u}}
-        {MPHP_T      pmos {D HP G PR S php B VDD}          unit}
-        {MPHP_B      pmos {D php G PR S VDD B VDD}         unit}
+        {MPHP_T      pmos {D HP G PPD S php B VDD}         unit}
+        {MPHP_B      pmos {D php G PPD S VDD B VDD}        unit}
         {MNFBP       nmos {D FP G XP S VSS B VSS}          {w 8u l 0.5u}}
         {MNSWP       nmos {D OUT G VCP S FP B VSS}         {w 8u l 0.5u}}
     }
-    {P half: series switch gate VCP, two diodes fed with u of the P share less u/4 of the N share} {
+    {P half: series switch gate VCP, two diodes fed with u of the P share less 5u/64 of the N share, so the cut falls at the followers' share} {
         {MNPF_T      nmos {D PPD G PSH S npf B VSS}        unit}
         {MNPF_B      nmos {D npf G PSH S VSS B VSS}        unit}
         {MPPD_T      pmos {D PPD G PPD S ppd B VDD}        unit}
@@ -64,12 +64,12 @@ set groups {
         {MPCP_B      pmos {D pcp G PPD S VDD B VDD}        unit}
         {MNCP1       nmos {D VCP G VCP S VCPM B VSS}       {w 1u l 0.5u}}
         {MNCP2       nmos {D VCPM G VCPM S VSS B VSS}      {w 1u l 0.5u}}
-        {MNVCP_T     nmos {D VCP G NSH S nvcp B VSS}       {w 1.25u l 10u}}
-        {MNVCP_B     nmos {D nvcp G NSH S VSS B VSS}       {w 1.25u l 10u}}
+        {MNVCP_T     nmos {D VCP G NSH S nvcp B VSS}       {w 0.39u l 10u}}
+        {MNVCP_B     nmos {D nvcp G NSH S VSS B VSS}       {w 0.39u l 10u}}
     }
-    {P half: QFG pull-up 44/1 um, its bias diode 11/1 um (3u of the P share), R_LARGE and C_BAT} {
-        {MPQP        pmos {D OUT G QP S VDD B VDD}         {w 44u l 1u}}
-        {MPQBP       pmos {D QBP G QBP S VDD B VDD}        {w 11u l 1u}}
+    {P half: QFG pull-up 44/0.5 um, its bias diode 11/0.5 um (3u of the P share), R_LARGE and C_BAT} {
+        {MPQP        pmos {D OUT G QP S VDD B VDD}         {w 44u l 0.5u}}
+        {MPQBP       pmos {D QBP G QBP S VDD B VDD}        {w 11u l 0.5u}}
         {MNQBP       nmos {D QBP G PSH S VSS B VSS}        {w 3.75u l 5u}}
         {XRLP        res_large {A QP B QBP VSS VSS}        {}}
         {XCBP        cap_bat {G XP W QP VSS VSS}           {}}
@@ -84,7 +84,7 @@ set groups {
         {MPND_T[0:3] pmos {D NPD G NPD S pnd[0:3] B VDD}   unit}
         {MPND_B[0:3] pmos {D pnd[0:3] G NPD S VDD B VDD}   unit}
     }
-    {N half: follower and replica 14/2 um in isolated p-wells, X source 4u and replica source 4.5u, and u/2 of the P share out of XN, u/4 into DRN and 3u/4 out of GN} {
+    {N half: follower and replica 14/2 um in isolated p-wells, X source 4u and replica source 4.5u, and 5u/16 of the P share out of XN, u/4 into DRN and 9u/16 out of GN} {
         {XNF         pair_nmos_follower {DF XN DR DRN IN IN OUT OUT G GN VSS VSS ISO ISO ISOR VDD} {}}
         {MPXN_T[0:3] pmos {D XN G NPD S pxn[0:3] B VDD}    unit}
         {MPXN_B[0:3] pmos {D pxn[0:3] G NPD S VDD B VDD}   unit}
@@ -92,10 +92,10 @@ set groups {
         {MPDR_B[0:3] pmos {D pdr[0:3] G NPD S VDD B VDD}   unit}
         {MPDK_T      pmos {D DRN G NPD S pdk B VDD}        {w 2.5u l 10u}}
         {MPDK_B      pmos {D pdk G NPD S VDD B VDD}        {w 2.5u l 10u}}
-        {MNCXN_T     nmos {D XN G PSH S ncxn B VSS}        {w 2.5u l 10u}}
-        {MNCXN_B     nmos {D ncxn G PSH S VSS B VSS}       {w 2.5u l 10u}}
-        {MNCGN_T     nmos {D GN G PSH S ncgn B VSS}        {w 3.75u l 10u}}
-        {MNCGN_B     nmos {D ncgn G PSH S VSS B VSS}       {w 3.75u l 10u}}
+        {MNCXN_T     nmos {D XN G PSH S ncxn B VSS}        {w 1.5625u l 10u}}
+        {MNCXN_B     nmos {D ncxn G PSH S VSS B VSS}       {w 1.5625u l 10u}}
+        {MNCGN_T     nmos {D GN G PSH S ncgn B VSS}        {w 2.8125u l 10u}}
+        {MNCGN_B     nmos {D ncgn G PSH S VSS B VSS}       {w 2.8125u l 10u}}
         {MPCDN_T     pmos {D DRN G PPD S pcdn B VDD}       {w 1.25u l 10u}}
         {MPCDN_B     pmos {D pcdn G PPD S VDD B VDD}       {w 1.25u l 10u}}
     }
@@ -108,21 +108,21 @@ set groups {
         {MNXC_T      nmos {D VBK G NSH S nxc B VSS}      {w 2.5u l 10u}}
         {MNXC_B      nmos {D nxc G NSH S VSS B VSS}      {w 2.5u l 10u}}
     }
-    {N half: X node to the hold diode through R_X (899.84 squares of rppd), feedback device and its series switch} {
-        {RXN[0:15]   rppd {P XN,rxn[1:15] M rxn[1:15],HN}  {w 0.5e-6 l 28.12e-6}}
+    {N half: X node to the hold diode through R_X (809.92 squares of rppd), feedback device and its series switch} {
+        {RXN[0:15]   rppd {P XN,rxn[1:15] M rxn[1:15],HN}  {w 0.5e-6 l 25.31e-6}}
         {MPHN        pmos {D HN G HN S VDD B VDD}          {w 4u l 0.5u}}
-        {MNHN_T      nmos {D HN G NR S nhn B VSS}        unit}
-        {MNHN_B      nmos {D nhn G NR S VSS B VSS}       unit}
+        {MNHN_T      nmos {D HN G NSH S nhn B VSS}       unit}
+        {MNHN_B      nmos {D nhn G NSH S VSS B VSS}      unit}
         {MPFBN       pmos {D FN G XN S VDD B VDD}          {w 16u l 0.5u}}
         {MPSWN       pmos {D OUT G VCN S FN B VDD}         {w 16u l 0.5u}}
     }
-    {N half: series switch gate VCN, two diodes fed with u of the N share less u/4 of the P share} {
+    {N half: series switch gate VCN, two diodes fed with u of the N share less 5u/64 of the P share, so the cut falls at the followers' share} {
         {MPCN1       pmos {D VCNM G VCNM S VDD B VDD}      {w 2u l 0.5u}}
         {MPCN2       pmos {D VCN G VCN S VCNM B VDD}       {w 2u l 0.5u}}
         {MNCN_T      nmos {D VCN G NSH S ncn B VSS}        unit}
         {MNCN_B      nmos {D ncn G NSH S VSS B VSS}        unit}
-        {MPVCN_T     pmos {D VCN G PPD S pvcn B VDD}       {w 1.25u l 10u}}
-        {MPVCN_B     pmos {D pvcn G PPD S VDD B VDD}       {w 1.25u l 10u}}
+        {MPVCN_T     pmos {D VCN G PPD S pvcn B VDD}       {w 0.39u l 10u}}
+        {MPVCN_B     pmos {D pvcn G PPD S VDD B VDD}       {w 0.39u l 10u}}
     }
     {N half: QFG pull-down 24/1.2 um, its bias diode 6/1.2 um (3u of the N share), R_LARGE and C_BAT with its well on XN} {
         {MNQN        nmos {D OUT G QN S VSS B VSS}         {w 24u l 1.2u}}

@@ -14,9 +14,9 @@ vdd vdd 0 {vdd}
 vin in 0 0.1
 
 
-.save all @n.xdut.xmpqp.nsg13_hv_pmos[ids] @n.xdut.xmnrtp_t.nsg13_hv_nmos[ids] @n.xdut.xmnswp.nsg13_hv_nmos[ids]
+.save all @n.xdut.xmpqp.nsg13_hv_pmos[ids] @n.xdut.xmnrtp.nsg13_hv_nmos[ids] @n.xdut.xmnswp.nsg13_hv_nmos[ids]
 + @n.xdut.xmpf.nsg13_hv_pmos[ids] @n.xdut.xmprp.nsg13_hv_pmos[ids]
-+ @n.xdut.xmnqn.nsg13_hv_nmos[ids] @n.xdut.xmprtn_t.nsg13_hv_pmos[ids] @n.xdut.xmpswn.nsg13_hv_pmos[ids]
++ @n.xdut.xmnqn.nsg13_hv_nmos[ids] @n.xdut.xmprtn.nsg13_hv_pmos[ids] @n.xdut.xmpswn.nsg13_hv_pmos[ids]
 + @n.xdut.xnf.xm1.nsg13_hv_nmos[ids] @n.xdut.xnf.xm2.nsg13_hv_nmos[ids] @n.xdut.xnf.xm3.nsg13_hv_nmos[ids]
 + @n.xdut.xnf.xm4.nsg13_hv_nmos[ids] @n.xdut.xnf.xm5.nsg13_hv_nmos[ids] @n.xdut.xnf.xm6.nsg13_hv_nmos[ids]
 + @n.xdut.xnf.xm7.nsg13_hv_nmos[ids] @n.xdut.xnf.xm8.nsg13_hv_nmos[ids]
@@ -31,9 +31,9 @@ let offset_low_mv = deviation[0]
 let offset_high_mv = deviation[310]
 let out_minus_in_0p2_mv = error_mv[10]
 let out_minus_in_3p1_mv = error_mv[300]
-let idle_p = @n.xdut.xmpqp.nsg13_hv_pmos[ids] - @n.xdut.xmnrtp_t.nsg13_hv_nmos[ids] - @n.xdut.xmnswp.nsg13_hv_nmos[ids] - @n.xdut.xmpf.nsg13_hv_pmos[ids] - @n.xdut.xmprp.nsg13_hv_pmos[ids]
+let idle_p = @n.xdut.xmpqp.nsg13_hv_pmos[ids] - @n.xdut.xmnrtp.nsg13_hv_nmos[ids] - @n.xdut.xmnswp.nsg13_hv_nmos[ids] - @n.xdut.xmpf.nsg13_hv_pmos[ids] - @n.xdut.xmprp.nsg13_hv_pmos[ids]
 let n_followers = @n.xdut.xnf.xm1.nsg13_hv_nmos[ids] + @n.xdut.xnf.xm2.nsg13_hv_nmos[ids] + @n.xdut.xnf.xm3.nsg13_hv_nmos[ids] + @n.xdut.xnf.xm4.nsg13_hv_nmos[ids] + @n.xdut.xnf.xm5.nsg13_hv_nmos[ids] + @n.xdut.xnf.xm6.nsg13_hv_nmos[ids] + @n.xdut.xnf.xm7.nsg13_hv_nmos[ids] + @n.xdut.xnf.xm8.nsg13_hv_nmos[ids]
-let idle_n = @n.xdut.xmprtn_t.nsg13_hv_pmos[ids] + @n.xdut.xmpswn.nsg13_hv_pmos[ids] + n_followers - @n.xdut.xmnqn.nsg13_hv_nmos[ids]
+let idle_n = @n.xdut.xmprtn.nsg13_hv_pmos[ids] + @n.xdut.xmpswn.nsg13_hv_pmos[ids] + n_followers - @n.xdut.xmnqn.nsg13_hv_nmos[ids]
 let idle_p_at_0p2_na = idle_p[10] * 1e9
 let idle_n_at_3p1_na = idle_n[300] * 1e9
 print offset_max_mv offset_low_mv offset_high_mv out_minus_in_0p2_mv out_minus_in_3p1_mv idle_p_at_0p2_na idle_n_at_3p1_na

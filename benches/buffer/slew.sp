@@ -16,6 +16,7 @@ cload out 0 {cload}
 
 
 .option method=gear
+.save all @n.xdut.xmpqp.nsg13_hv_pmos[ids] @n.xdut.xmnqn.nsg13_hv_nmos[ids]
 
 .control
 tran 5n 42u
@@ -37,9 +38,13 @@ meas tran qfg_p_min min v(xdut.qp)
 meas tran qfg_p_max max v(xdut.qp)
 meas tran qfg_n_min min v(xdut.qn)
 meas tran qfg_n_max max v(xdut.qn)
+meas tran pullup_peak max @n.xdut.xmpqp.nsg13_hv_pmos[ids] from=1u to=6u
+meas tran pulldown_peak max @n.xdut.xmnqn.nsg13_hv_nmos[ids] from=21u to=26u
+let pullup_peak_ua = pullup_peak * 1e6
+let pulldown_peak_ua = pulldown_peak * 1e6
 meas tran isolation_max max v(xdut.iso)
 meas tran isolation_min min v(xdut.iso)
-print sr_rise sr_fall charge_rise_pc charge_fall_pc
+print sr_rise sr_fall charge_rise_pc charge_fall_pc pullup_peak_ua pulldown_peak_ua
 .endc
 
 .end

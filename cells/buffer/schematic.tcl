@@ -17,55 +17,39 @@ set groups {
         {RSB[0:7]    rppd {P IREF,sb[1:7] M sb[1:7],SB}    {w 0.5e-6 l 19.415e-6}}
         {MSWA        pmos {D NSH G OUT S SA B IREF}        {w 20u l 1u}}
         {MSWB        pmos {D PSH G VSW S SB B IREF}        {w 20u l 1u}}
-        {MNPS_T[0:3] nmos {D PSH G PSH S ps[0:3] B VSS}    {w 4.858u l 10u}}
-        {MNPS_B[0:3] nmos {D ps[0:3] G PSH S VSS B VSS}    {w 4.858u l 10u}}
-        {MNNS_T[0:3] nmos {D NSH G NSH S ns[0:3] B VSS}    {w 4.858u l 10u}}
-        {MNNS_B[0:3] nmos {D ns[0:3] G NSH S VSS B VSS}    {w 4.858u l 10u}}
-        {MPSSP_T     pmos {D PSH G PR S pssp B VDD}        {w 1.25u l 10u}}
-        {MPSSP_B     pmos {D pssp G PR S VDD B VDD}        {w 1.25u l 10u}}
-        {MPSSN_T     pmos {D NSH G PR S pssn B VDD}        {w 1.25u l 10u}}
-        {MPSSN_B     pmos {D pssn G PR S VDD B VDD}        {w 1.25u l 10u}}
+        {MNPS        nmos {D PSH G PSH S VSS B VSS} {w 4.858u l 5u}}
+        {MNNS        nmos {D NSH G NSH S VSS B VSS} {w 4.858u l 5u}}
+        {MPSSP       pmos {D PSH G PR S VDD B VDD} {w 0.3125u l 5u}}
+        {MPSSN       pmos {D NSH G PR S VDD B VDD} {w 0.3125u l 5u}}
     }
     {Fixed references: a finger on each share diode summed into the PMOS diode MPR at u, and the NMOS diode MNR fed from it} {
-        {MNSP_T      nmos {D PR G PSH S nsp B VSS}         {w 4.697u l 10u}}
-        {MNSP_B      nmos {D nsp G PSH S VSS B VSS}        {w 4.697u l 10u}}
-        {MNSN_T      nmos {D PR G NSH S nsn B VSS}         {w 4.697u l 10u}}
-        {MNSN_B      nmos {D nsn G NSH S VSS B VSS}        {w 4.697u l 10u}}
-        {MPR_T       pmos {D PR G PR S prm B VDD}           unit}
-        {MPR_B       pmos {D prm G PR S VDD B VDD}          unit}
-        {MPNR_T      pmos {D NR G PR S pnr B VDD}          unit}
-        {MPNR_B      pmos {D pnr G PR S VDD B VDD}         unit}
-        {MNR_T       nmos {D NR G NR S nrm B VSS}           unit}
-        {MNR_B       nmos {D nrm G NR S VSS B VSS}          unit}
+        {MNSP        nmos {D PR G PSH S VSS B VSS}  {w 1.174u l 5u}}
+        {MNSN        nmos {D PR G NSH S VSS B VSS}  {w 1.174u l 5u}}
+        {MPR         pmos {D PR G PR S VDD B VDD}   {w 1.25u l 5u}}
+        {MPNR        pmos {D NR G PR S VDD B VDD}   {w 1.25u l 5u}}
+        {MNR         nmos {D NR G NR S VSS B VSS}   {w 1.25u l 5u}}
     }
     {P half: follower and replica 8/1 um, sinks 4u each from the P share, and 5u/16 of the N share into both, which cuts them when the N half works} {
         {MPF         pmos {D XP G GP S OUT B IN}           {w 8u l 1u}}
         {MPRP        pmos {D GP G GP S OUT B OUT}          {w 8u l 1u}}
         {XSINKP      pair_nmos_sink {DF XP DR GP G PSH VSS VSS} {}}
-        {MPCXP_T     pmos {D XP G NPD S pcxp B VDD}        {w 1.5625u l 10u}}
-        {MPCXP_B     pmos {D pcxp G NPD S VDD B VDD}       {w 1.5625u l 10u}}
-        {MPCGP_T     pmos {D GP G NPD S pcgp B VDD}        {w 1.5625u l 10u}}
-        {MPCGP_B     pmos {D pcgp G NPD S VDD B VDD}       {w 1.5625u l 10u}}
+        {MPCXP       pmos {D XP G NPD S VDD B VDD} {w 0.390625u l 5u}}
+        {MPCGP       pmos {D GP G NPD S VDD B VDD} {w 0.390625u l 5u}}
     }
     {P half: X node to the hold diode through R_X (787.68 squares of rppd), feedback device and its series switch} {
         {RXP[0:15]   rppd {P XP,rxp[1:15] M rxp[1:15],HP}  {w 0.5e-6 l 24.615e-6}}
         {MNHP        nmos {D HP G HP S VSS B VSS}          {w 2u l 0.5u}}
-        {MPHP_T      pmos {D HP G PPD S php B VDD}         unit}
-        {MPHP_B      pmos {D php G PPD S VDD B VDD}        unit}
+        {MPHP        pmos {D HP G PPD S VDD B VDD}  {w 1.25u l 5u}}
         {MNFBP       nmos {D FP G XP S VSS B VSS}          {w 8u l 0.5u}}
         {MNSWP       nmos {D OUT G VCP S FP B VSS}         {w 8u l 0.5u}}
     }
     {P half: series switch gate VCP, two diodes fed with u of the P share less 5u/64 of the N share, so the cut falls at the followers' share} {
-        {MNPF_T      nmos {D PPD G PSH S npf B VSS}        unit}
-        {MNPF_B      nmos {D npf G PSH S VSS B VSS}        unit}
-        {MPPD_T      pmos {D PPD G PPD S ppd B VDD}        unit}
-        {MPPD_B      pmos {D ppd G PPD S VDD B VDD}        unit}
-        {MPCP_T      pmos {D VCP G PPD S pcp B VDD}        unit}
-        {MPCP_B      pmos {D pcp G PPD S VDD B VDD}        unit}
+        {MNPF        nmos {D PPD G PSH S VSS B VSS} {w 1.25u l 5u}}
+        {MPPD        pmos {D PPD G PPD S VDD B VDD} {w 1.25u l 5u}}
+        {MPCP        pmos {D VCP G PPD S VDD B VDD} {w 1.25u l 5u}}
         {MNCP1       nmos {D VCP G VCP S VCPM B VSS}       {w 1u l 0.5u}}
         {MNCP2       nmos {D VCPM G VCPM S VSS B VSS}      {w 1u l 0.5u}}
-        {MNVCP_T     nmos {D VCP G NSH S nvcp B VSS}       {w 0.39u l 10u}}
-        {MNVCP_B     nmos {D nvcp G NSH S VSS B VSS}       {w 0.39u l 10u}}
+        {MNVCP       nmos {D VCP G NSH S VSS B VSS} {w 0.0975u l 5u}}
     }
     {P half: QFG pull-up 44/0.5 um, its bias diode 11/0.5 um (3u of the P share), R_LARGE and C_BAT} {
         {MPQP        pmos {D OUT G QP S VDD B VDD}         {w 44u l 0.5u}}
@@ -75,14 +59,11 @@ set groups {
         {XCBP        cap_bat {G XP W QP VSS VSS}           {}}
     }
     {Return of the idle P half's standby: 12u of its share's standby fraction, from OUT} {
-        {MNRTP_T     nmos {D OUT G NR S nrtp B VSS}      {w 3.857u l 10u}}
-        {MNRTP_B     nmos {D nrtp G NR S VSS B VSS}      {w 3.857u l 10u}}
+        {MNRTP       nmos {D OUT G NR S VSS B VSS} {w 0.96425u l 5u}}
     }
     {N half: u of the N share into the PMOS diode MPND for the sources} {
-        {MNNP_T[0:3] nmos {D NPD G NSH S nnp[0:3] B VSS}   unit}
-        {MNNP_B[0:3] nmos {D nnp[0:3] G NSH S VSS B VSS}   unit}
-        {MPND_T[0:3] pmos {D NPD G NPD S pnd[0:3] B VDD}   unit}
-        {MPND_B[0:3] pmos {D pnd[0:3] G NPD S VDD B VDD}   unit}
+        {MNNP        nmos {D NPD G NSH S VSS B VSS} {w 5u l 5u}}
+        {MPND        pmos {D NPD G NPD S VDD B VDD} {w 5u l 5u}}
     }
     {N half: follower and replica 14/2 um in isolated p-wells, X source 4u and replica source 4.5u, and 5u/16 of the P share out of XN, u/4 into DRN and 9u/16 out of GN} {
         {XNF         pair_nmos_follower {DF XN DR DRN IN IN OUT OUT G GN VSS VSS ISO ISO ISOR VDD} {}}
@@ -92,37 +73,29 @@ set groups {
         {MPDR_B[0:3] pmos {D pdr[0:3] G NPD S VDD B VDD}   unit}
         {MPDK_T      pmos {D DRN G NPD S pdk B VDD}        {w 2.5u l 10u}}
         {MPDK_B      pmos {D pdk G NPD S VDD B VDD}        {w 2.5u l 10u}}
-        {MNCXN_T     nmos {D XN G PSH S ncxn B VSS}        {w 1.5625u l 10u}}
-        {MNCXN_B     nmos {D ncxn G PSH S VSS B VSS}       {w 1.5625u l 10u}}
-        {MNCGN_T     nmos {D GN G PSH S ncgn B VSS}        {w 2.8125u l 10u}}
-        {MNCGN_B     nmos {D ncgn G PSH S VSS B VSS}       {w 2.8125u l 10u}}
-        {MPCDN_T     pmos {D DRN G PPD S pcdn B VDD}       {w 1.25u l 10u}}
-        {MPCDN_B     pmos {D pcdn G PPD S VDD B VDD}       {w 1.25u l 10u}}
+        {MNCXN       nmos {D XN G PSH S VSS B VSS} {w 0.390625u l 5u}}
+        {MNCGN       nmos {D GN G PSH S VSS B VSS} {w 0.703125u l 5u}}
+        {MPCDN       pmos {D DRN G PPD S VDD B VDD} {w 0.3125u l 5u}}
     }
     {N half: drain fix, the replica's drain held at the X copy XC by MPK into the shared gate GN; the copy leg and MPK carry u/2 of the N share, so MPK is off while the N half is idle} {
         {MPK         pmos {D GN G VBK S DRN B VDD}         {w 1u l 1u}}
-        {MNKN_T      nmos {D GN G NSH S nkn B VSS}         {w 2.5u l 10u}}
-        {MNKN_B      nmos {D nkn G NSH S VSS B VSS}        {w 2.5u l 10u}}
+        {MNKN        nmos {D GN G NSH S VSS B VSS}  {w 0.625u l 5u}}
         {MPXC        pmos {D XC G XC S VDD B VDD}          {w 2u l 0.5u}}
         {MPKB        pmos {D VBK G VBK S XC B VDD}         {w 1u l 1u}}
-        {MNXC_T      nmos {D VBK G NSH S nxc B VSS}      {w 2.5u l 10u}}
-        {MNXC_B      nmos {D nxc G NSH S VSS B VSS}      {w 2.5u l 10u}}
+        {MNXC        nmos {D VBK G NSH S VSS B VSS} {w 0.625u l 5u}}
     }
     {N half: X node to the hold diode through R_X (809.92 squares of rppd), feedback device and its series switch} {
         {RXN[0:15]   rppd {P XN,rxn[1:15] M rxn[1:15],HN}  {w 0.5e-6 l 25.31e-6}}
         {MPHN        pmos {D HN G HN S VDD B VDD}          {w 4u l 0.5u}}
-        {MNHN_T      nmos {D HN G NSH S nhn B VSS}       unit}
-        {MNHN_B      nmos {D nhn G NSH S VSS B VSS}      unit}
+        {MNHN        nmos {D HN G NSH S VSS B VSS}  {w 1.25u l 5u}}
         {MPFBN       pmos {D FN G XN S VDD B VDD}          {w 16u l 0.5u}}
         {MPSWN       pmos {D OUT G VCN S FN B VDD}         {w 16u l 0.5u}}
     }
     {N half: series switch gate VCN, two diodes fed with u of the N share less 5u/64 of the P share, so the cut falls at the followers' share} {
         {MPCN1       pmos {D VCNM G VCNM S VDD B VDD}      {w 2u l 0.5u}}
         {MPCN2       pmos {D VCN G VCN S VCNM B VDD}       {w 2u l 0.5u}}
-        {MNCN_T      nmos {D VCN G NSH S ncn B VSS}        unit}
-        {MNCN_B      nmos {D ncn G NSH S VSS B VSS}        unit}
-        {MPVCN_T     pmos {D VCN G PPD S pvcn B VDD}       {w 0.39u l 10u}}
-        {MPVCN_B     pmos {D pvcn G PPD S VDD B VDD}       {w 0.39u l 10u}}
+        {MNCN        nmos {D VCN G NSH S VSS B VSS} {w 1.25u l 5u}}
+        {MPVCN       pmos {D VCN G PPD S VDD B VDD} {w 0.0975u l 5u}}
     }
     {N half: QFG pull-down 24/1.2 um, its bias diode 6/1.2 um (3u of the N share), R_LARGE and C_BAT with its well on XN} {
         {MNQN        nmos {D OUT G QN S VSS B VSS}         {w 24u l 1.2u}}
@@ -132,8 +105,7 @@ set groups {
         {XCBN        cap_bat {G QN W XN VSS VSS}           {}}
     }
     {Return of the idle N half's standby: 12u of its share's standby fraction, into OUT} {
-        {MPRTN_T     pmos {D OUT G PR S prtn B VDD}        {w 3.857u l 10u}}
-        {MPRTN_B     pmos {D prtn G PR S VDD B VDD}        {w 3.857u l 10u}}
+        {MPRTN       pmos {D OUT G PR S VDD B VDD} {w 0.96425u l 5u}}
     }
     {Isolation of the N follower: two off-biased PMOS in antiparallel to VDD} {
         {MPISO1      pmos {D ISO G ISO S VDD B ISO}        {w 2u l 1u}}

@@ -27,10 +27,10 @@ proc buffer_standin {lines {ports {in out iref vsw vdd vss}}} {
         lappend deck "xm$index vss vss vss vss sg13_hv_nmos w=1u l=1u"
     }
     lappend deck .ends ".subckt buffer $ports" "rref iref vss 500k"
-    foreach device {xmnfbp xmnrtp_t xmnswp xmnqn} {
+    foreach device {xmnfbp xmnrtp xmnswp xmnqn} {
         lappend deck "$device vss vss vss vss sg13_hv_nmos w=1u l=1u"
     }
-    foreach device {xmpfbn xmpqp xmpf xmprp xmprtn_t xmpswn} {
+    foreach device {xmpfbn xmpqp xmpf xmprp xmprtn xmpswn} {
         lappend deck "$device vdd vdd vdd vdd sg13_hv_pmos w=1u l=1u"
     }
     lappend deck "xnf vss followers"

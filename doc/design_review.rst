@@ -199,3 +199,50 @@ One reviewer, a helper given only the specification tables, the plan, doc/buffer
      - The reviewer's decks only; no row, because nothing of it is built.
 
 The reviewer also worked cases that hold: the P QFG device started from standby at ss_hot (55.2 uA at the 90 % point, with the 30/1 um device of the plan it was given), the idle term inside the hand-over (1.3 mV P and 2.4 mV N at tt against 1.65 mV and 2.40 mV in the hand analysis, both at the 1/8 standby fraction of the plan it was given), rppd as R_X (20 fF on X, no voltage coefficient worth counting), the falling step with the rejected isolation drive (no junction forward biased), and the static current at the largest I_REF ratio with the exchange (about 17.6 uA against 20 uA, by arithmetic on the hand tables).
+
+Review of the buffer schematic
+------------------------------
+
+The first buffer schematic changed the plan in three places: the N follower's drain fix became a loop (MPK takes the replica's surplus from DRN into the shared gate GN, with DRN held at a copy of XN's level), every branch of a half scales with its share of the current switch, and an idle half is cut by currents taken from the other half's share. One reviewer, a helper given only the specification tables, the plan, the rules for the parts still to build and the schematic's description with its device table (the state of commit 578091f), worked cases through it with half-circuits and small decks of its own on the kit's models, with an ideal I_REF and V_SW in place of the bias block and no well junctions. Its decks stayed outside the repository. It filed six findings; the rows give each with what was done. The schematic changed after the review, and the figures in the last column come from the benches on the schematic as it now stands.
+
+.. list-table:: Review of the buffer schematic
+   :header-rows: 1
+   :widths: 4 30 7 33 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - D1
+     - Slew missed at every corner the reviewer ran (tt 1.88 V/us rising, 1.22 V/us falling; 0.65 and 0.95 V/us at the slow cold crossing), because an idle half wakes slowly: the N sources' gate NPD carried some 5 pF from one unit of current, and GN stayed below 0.1 V for 2.2 us after the falling edge.
+     - high
+     - Adopted in part: the share diodes carry a standby u/4, so an idle half's mirror gates stay near their levels; the references, share diodes, cut devices and support legs are single short devices (L = 5 um), which took the gate area on the share nodes from some 1900 um2 to some 1000 um2 of which the matched sinks and sources are most; NPD carries 4u. The wake-up rule (every share-scaled gate settles within 0.1 us) is not met for the matched sinks, which keep their 20 um length for matching.
+     - slew bench at every corner, printing XP, XN, both QFG gates and the pull-up and pull-down peaks. Pending ``buffer:spec:slew_fall/schematic`` and ``buffer:spec:slew_rise/schematic`` where they miss.
+   * - D2
+     - THD at 100 kHz and 47 pF reached -32.5 dB to -36.2 dB over the corners, because the idle QFG device conducts: its standby step passes through R_LARGE C_BAT (10 us, a whole period), so the gate settles near the average of its two levels and the idle device carried 11.6 uA at the sine's peak.
+     - high
+     - None yet. The THD bench belongs to the next issue; this finding is its first case. The standby step is made by the bias leg's current, which reaches the QFG gate only through R_LARGE, and the schematic keeps that.
+     - The thd bench of the next issue, printing the idle QFG current at both peaks. Pending ``own:review:standby_through_rlarge``.
+   * - D3
+     - The drain fix runs out of headroom below V_SW + 0.5 V: MPK needs XC above OUT + V_GS(N) + V_SDsat, and at the slow cold crossing DRN leaves XC by more than 5 mV from OUT = 1.45 V (from 1.96 V to 2.06 V at the locked corners), worth 10.3 mV of drain-term offset at 2.0 V.
+     - medium
+     - None. The N half's share is below 10 % above about 1.9 V at the locked corners, so the term is scaled down there, but at the slow cold crossing the bound falls inside the hand-over. The crossing runs belong to the next issue.
+     - Pending ``own:analysis:drain_fix_loop``, narrowed to this headroom.
+   * - D4
+     - The hand-over had an offset step: the series switches were cut at a share of 0.2 and the followers at 1/17, so near the cut the offset moved by 7 mV to 15 mV over 50 mV of IN (systematic -4.7 mV to -11.2 mV at 1.83 V to 1.91 V, worst at ss_hot_rbcs).
+     - medium
+     - Adopted: the series switch stacks are fed with u of the share less 5u/64 of the other share, so they cut at about the followers' share. The static sweep also showed the fight behind the step (at 1.36 V at tt the P feedback device jumped to 0.87 uA while its half had 3 % of the share, and the offset by 6.6 mV), so the hold diodes now carry u of their half's share: an idle X node sits at the feedback device's level for its share, and a half's feedback current follows its share.
+     - offset and static benches at every corner. The ff_cold sweep still shows an excursion near 1.9 V, see own:benches:resistor_state.
+   * - D5
+     - The P cut does not pull GP to VDD: GP clamps at OUT + 0.68 V through the P replica's drain junction (its NWell is on OUT), and 110 nA enters OUT at 0.2 V and tt.
+     - low
+     - Adopted in part: the P cut is 5u/16 against the followers' standby 4u/16, which leaves a small net current into the junction.
+     - offset bench, idle_p_at_0p2_na at every corner.
+   * - D6
+     - R_X in the device table did not match analysis/sizing.tcl (1050.24 and 1079.76 squares against 700.16 and 719.84), so the hand figures for Q and the loop exchange no longer applied.
+     - low
+     - The sizes now differ from the sizing on purpose, each change with the run that called for it in doc/buffer.md.
+     - doc/buffer.md, section Changes from the sizing.
+
+The reviewer also worked cases that hold: the GN loop is stable at every locked corner and the slow cold crossing (phase margin 57 to 66 degrees at crossings of 12 MHz to 34 MHz, gain margin 14.6 dB or more, the same at 47 pF), DRN stays within 1.2 mV of XC for OUT up to 1.2 V at every corner, the static current stayed at 12.8 uA to 12.9 uA with no fight in its decks, and idle followers and feedback devices carried under 0.02 uA. It noted that ngspice's DC sweep at ff_cold accepted an unconverged point without a shunt on every node, which the buffer's benches meet with generated starting guesses (benches/buffer/nodeset.tcl).

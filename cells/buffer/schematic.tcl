@@ -49,7 +49,7 @@ set groups {
         {MPCP        pmos {D VCP G PPD S VDD B VDD} {w 1.25u l 5u}}
         {MNCP1       nmos {D VCP G VCP S VCPM B VSS}       {w 1u l 0.5u}}
         {MNCP2       nmos {D VCPM G VCPM S VSS B VSS}      {w 1u l 0.5u}}
-        {MNVCP       nmos {D VCP G NSH S VSS B VSS} {w 0.0975u l 5u}}
+        {MNVCP       nmos {D VCP G NSH S VSS B VSS} {w 0.39u l 20u}}
     }
     {P half: QFG pull-up 44/0.5 um, its bias diode 11/0.5 um (3u of the P share), R_LARGE and C_BAT} {
         {MPQP        pmos {D OUT G QP S VDD B VDD}         {w 44u l 0.5u}}
@@ -95,7 +95,7 @@ set groups {
         {MPCN1       pmos {D VCNM G VCNM S VDD B VDD}      {w 2u l 0.5u}}
         {MPCN2       pmos {D VCN G VCN S VCNM B VDD}       {w 2u l 0.5u}}
         {MNCN        nmos {D VCN G NSH S VSS B VSS} {w 1.25u l 5u}}
-        {MPVCN       pmos {D VCN G PPD S VDD B VDD} {w 0.0975u l 5u}}
+        {MPVCN       pmos {D VCN G PPD S VDD B VDD} {w 0.39u l 20u}}
     }
     {N half: QFG pull-down 24/1.2 um, its bias diode 6/1.2 um (3u of the N share), R_LARGE and C_BAT with its well on XN} {
         {MNQN        nmos {D OUT G QN S VSS B VSS}         {w 24u l 1.2u}}

@@ -171,6 +171,12 @@ foreach row $rows {
     lappend lines "| [join $row { | }] |"
 }
 lappend lines ""
+
+# The attempts on the buffer's schematic are runs of its testbenches, recorded
+# by hand in analysis/schematic_attempts.md, and are copied in as they stand.
+set handle [open [file join $root analysis schematic_attempts.md]]
+lappend lines [string trimright [read $handle]] ""
+close $handle
 set out [open [file join $root doc sizing_attempts.md] w]
 puts -nonewline $out [join $lines \n]
 close $out

@@ -112,17 +112,17 @@ foreach {name first second} {
     }} $name $first $second]
 }
 
-# A 30 mV spike, 5 mV wide on either side, against 10 mV at 1.65 V. It is
-# missed one 10 mV step outside the row's range (offset_max_mv 10) and
+# A 30 mV spike, 5 mV wide on either side, against 10 mV at 1.66 V. It is
+# missed one 20 mV step outside the row's range (offset_max_mv 10) and
 # counted at the range's ends (30).
 foreach {name spike center expect} {
-    below_range 30m 0.19 10
+    below_range 30m 0.18 10
     range_low 30m 0.2 30
-    above_range -30m 3.11 10
+    above_range -30m 3.12 10
     range_high -30m 3.1 30
 } {
     test buffer_offset_spike_$name [list apply {{name spike center expect} {
-        set figures [offset_run spike_$name "[standin_triangle 10m 1.65 0.1] + [standin_triangle $spike $center 0.005]"]
+        set figures [offset_run spike_$name "[standin_triangle 10m 1.66 0.1] + [standin_triangle $spike $center 0.005]"]
         buffer_near $figures [list offset_max_mv $expect] 0.01
     }} $name $spike $center $expect]
 }
@@ -130,7 +130,7 @@ foreach {name spike center expect} {
 # 22 mV at 0.2 V and -27 mV at 3.1 V: out_minus_in_0p2_mv 22, out_minus_in_3p1_mv -27,
 # offset_max_mv 27
 test buffer_offset_range_ends {
-    set error "[standin_triangle 10m 1.65 0.1] + [standin_triangle 22m 0.2 0.005] + [standin_triangle -27m 3.1 0.005]"
+    set error "[standin_triangle 10m 1.66 0.1] + [standin_triangle 22m 0.2 0.005] + [standin_triangle -27m 3.1 0.005]"
     set figures [offset_run range_ends $error]
     buffer_near $figures {out_minus_in_0p2_mv 22 out_minus_in_3p1_mv -27 offset_max_mv 27} 0.01
 }
@@ -138,7 +138,7 @@ test buffer_offset_range_ends {
 # 25 mV at 0.1 V and -35 mV at 3.2 V, both gone 50 mV inside the sweep:
 # offset_low_mv 25, offset_high_mv 35, offset_max_mv 10
 test buffer_offset_sweep_ends {
-    set error "[standin_triangle 10m 1.65 0.1] + [standin_triangle 25m 0.1 0.05] + [standin_triangle -35m 3.2 0.05]"
+    set error "[standin_triangle 10m 1.66 0.1] + [standin_triangle 25m 0.1 0.05] + [standin_triangle -35m 3.2 0.05]"
     set figures [offset_run sweep_ends $error]
     buffer_near $figures {offset_low_mv 25 offset_high_mv 35 offset_max_mv 10} 0.01
 }

@@ -84,3 +84,52 @@ Every testbench feeds the buffer from the bias block's schematic on its own supp
 | slew | sr_rise and sr_fall between 0.49 V and 2.81 V for 0.2 V to 3.1 V steps through 100 kOhm, the charge drawn from IN, XP, XN, both QFG gates, the isolation node and the pull-up and pull-down peaks |
 
 The loop gain T comes from the closed loop H as T = H / (1 - H), because the followers take IN - OUT at their bulks. The offset, static and slew benches read device currents (@n...[ids]), which the extracted netlist will name differently.
+
+## Figures on the schematic
+
+From `.ci/run` on a clean clone at commit 8696063 (`signoff run signoff/buffer.toml`, nominal runs; the mismatch rows from the 40 fixed-seed samples of each corner). Bandwidth and peaking are at 10 pF; the 47 pF cases give 1.30 MHz to 1.78 MHz and at most 0.07 dB of peaking.
+
+| corner | static (uA) | static, samples (uA) | bandwidth 0.3 / 1.65 / 3.0 V (MHz) | peaking 0.3 / 1.65 / 3.0 V (dB) | slew rise / fall (V/us) | OUT - IN at 0.2 / 3.1 V (mV) | offset, mean + 3 sigma (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 13.16 | 14.21 | 4.57 / 4.85 / 5.31 | 2.82 / 2.23 / 1.68 | 6.43 / 4.59 | 10.29 / -8.55 | 31.2 |
+| ss_hot | 15.02 | 15.93 | 4.46 / 4.64 / 5.36 | 2.99 / 2.38 / 1.98 | 5.77 / 4.27 | 10.65 / -7.86 | one sample at 258 |
+| ff_cold | 12.12 | 13.32 | 4.61 / 5.18 / 5.53 | 2.51 / 1.90 / 1.35 | 6.80 / 4.97 | 12.55 / -7.18 | 36.0 |
+| ss_hot_rbcs | 18.72 | 19.79 | 5.10 / 5.32 / 5.96 | 2.84 / 2.27 / 1.78 | 6.43 / 4.55 | 11.36 / -9.68 | 28.8 |
+| ff_cold_rwcs | 9.72 | one sample at 1446, one with no operating point | 4.03 / 4.52 / 4.85 | 2.66 / 2.09 / 1.52 | 5.87 / 4.52 | 11.99 / -7.06 | 35.1, two samples with no operating point |
+| sf | 13.18 | 14.23 | 4.57 / 4.85 / 5.32 | 2.80 / 2.24 / 1.71 | 6.57 / 4.56 | 10.13 / -8.59 | 31.0 |
+| fs | 13.13 | 14.19 | 4.57 / 4.84 / 5.30 | 2.84 / 2.23 / 1.63 | 6.24 / 4.57 | 10.41 / -8.52 | one sample at 395 |
+| limit | 20 | 20 | 4 | 3 | 5 | | 25 |
+
+Static current, bandwidth, peaking and slew_rise meet their rows at every corner. slew_fall misses at every corner, and the offset row misses at every corner that could be judged. The outlying samples (1446 uA at ff_cold_rwcs, 258 mV at ss_hot, 395 mV at fs) and the three samples with no operating point are not traced yet. An earlier offset sweep at ff_cold showed a state in which R_LARGE carried no current with 0.49 V across it after gmin stepping, which points to a solver state of the kit's resistor model rather than the circuit, but that was not shown for these samples.
+
+## Hand analysis beside the schematic at tt
+
+| figure | hand analysis | schematic | difference |
+|---|---|---|---|
+| static current (uA) | 11.25 | 13.16 | +17 % |
+| bandwidth at 10 pF, P half (3.0 V) / N half (0.3 V) (MHz) | 4.45 / 4.77 | 5.31 / 4.57 | +19 % / -4 % |
+| peaking at 10 pF, P / N (dB) | 2.33 / 2.50 | 1.68 / 2.82 | -28 % / +13 % |
+| peak slew current, pull-up / pull-down (uA) | 208 / 264 or more (107 / 200 from standby) | 138 / 35 | -34 % / -87 % |
+| offset sigma, P half at 3.1 V / N half at 0.2 V (mV) | 5.74 / 7.18 | 6.56 / 8.02 | +14 % / +12 % |
+
+- The static current is higher than the hand figure mainly because the feedback current is twice the sizing's (I_FB = 4u) and the hold diodes, switch references and drain fix add legs the hand sum did not hold.
+- The P half's bandwidth is higher and its peaking lower because its QFG device is at L = 0.5 um, with less gate capacitance on X through C_BAT, and R_X is smaller than the sizing's.
+- The peak slew currents differ by more than 20 %, because the hand figure is the QFG device's current at a V_GS kicked by the whole X swing at once, while on the schematic an idle half wakes from its standby share and its X node starts about 0.1 V nearer the rail. The pull-down peak of 35 uA is reached only after the N half's gate GN has come back up, which is why slew_fall misses. Pending rows `buffer:spec:slew_fall/schematic` and `own:review:standby_keeps_class_ab` carry this.
+- The offset sigmas are within 15 % of the hand figures, as the hand formula's 14 % to 16 % shortfall against Monte Carlo (own:analysis:offset_sigma_low) predicted.
+
+## Changes from the sizing
+
+Each change was made after the run named beside it, all on the schematic at the corners named.
+
+| change | from analysis/sizing.tcl | on the schematic | run that called for it |
+|---|---|---|---|
+| feedback current | 0.825 uA (I_FB = 2u), feedback devices 4/0.5 and 8/0.5 um | 1.65 uA (4u), 8/0.5 and 16/0.5 um, series switches the same | ac at tt: bandwidth 3.63 MHz at 1.65 V and the offset's slope from the QFG devices' drain conductance |
+| QFG bias legs | half the QFG device's area | a quarter (11/0.5 and 6/1.2 um at 3u) | static at ss_hot_rbcs: 20.2 uA |
+| P QFG device | 44/1 um | 44/0.5 um | ac at ff_cold_rwcs: bandwidth 3.74 MHz at 1.65 V |
+| N QFG device | 24/1.2 um | 24/1.2 um, kept; at 24/0.6 um OUT - IN at 0.2 V reached 19 mV to 29 mV | offset at the seven corners |
+| R_X | 700.16 and 719.84 squares | 787.68 (P) and 931.2 (N) squares | ac at ss_hot and ff_cold_rwcs: peaking 3.2 dB and bandwidth 3.98 MHz |
+| hold legs | fixed u | u of the half's share | static sweep at tt: a 0.87 uA fight of the feedback devices and a 6.6 mV offset step at 1.36 V |
+| share diodes | I_REF only | plus a standby u/4 | slew at tt: 1.49 V/us rising |
+| QFG devices' standby | 1/16 of I_Q from a fixed leg | the share diode's standby fraction, so the leg scales with the share | the same change |
+
+The P follower pair uses kit devices at the sizing's 8/1 um, because the primitive pair_pmos_follower is still 4/2 um (own:cells:pair_pmos_follower_size).

@@ -23,13 +23,13 @@ The second review filed five cases, and all five hold for the plan as written. N
      - high
      - Every buffer bench adds the kit's junction models for all drawn wells (followers, replicas, C_BAT, compensation capacitors, isolation), sized by the cin bench's script.
      - Every row of the buffer config with the junctions in place, bandwidth and peaking first. The slew bench's isolation node trace. Our check that every buffer deck loads the junction include. Pending row ``well_junctions_in_benches``.
-     - not built yet
+     - built: every buffer bench loads the junctions of every planned well from one generated script (signoff/buffer.toml), and bandwidth and peaking meet with them (signoff run signoff/buffer.toml at commit d99ceec); the row was cleared
    * - 2
      - OUT rests at 0.2 V with the PMOS half off and XP clamped to VSS. After a step to 3.1 V hands over, the pull-up turns hard on only when XP falls, and XP is already at VSS. The QFG device gives its few uA (about 0.3 V/us into 10 pF), and when XP later rises C_BAT pushes the pull-up towards off for about 5 us. The falling step fails the same way with XN at VDD.
      - high
      - While a half is off, its X node and QFG gate are held at their active quiescent levels, so C_BAT keeps its working charge. The feedback device is cut by a series switch in place of the rail clamp.
      - slew_rise and slew_fall at every corner through 100 kOhm, with XP, XN and both QFG gates printed. static_current and static_current_mismatch for the hold legs. A fault entry with the rail clamp put back must fail both slew rows. Pending row ``standby_keeps_class_ab``.
-     - not built yet
+     - built on the schematic (signoff run signoff/buffer.toml at commit d99ceec): the hold and return legs are drawn, both QFG gates are printed, slew_rise meets at every corner and slew_fall misses (4.27 V/us to 4.97 V/us); the rail-clamp fault entry is not built; open
    * - 3
      - THD is signed off on the nominal circuit only. A 30 mV (3 sigma) setpoint difference between the halves adds a square error at the hand-over worth -41.7 dB, and with a nominal -43 dB the total is about -39.3 dB, past the -40 dB limit.
      - medium
@@ -41,7 +41,7 @@ The second review filed five cases, and all five hold for the plan as written. N
      - high
      - With that fix the shared gate is coupled to OUT by a capacitor far larger than the gate's other capacitance, so the slow loop sets only the DC gate-source voltage. Bandwidth and the hand-over at signal rate are selection criteria beside headroom.
      - The hand analysis's selection table for the two fixes. bandwidth and peaking at 0.3 V and 1.65 V, slew_rise. For the second fix, a fault entry with the coupling capacitor opened must fail bandwidth. Pending row ``drain_fix_bandwidth``.
-     - not built yet
+     - built without a coupling capacitor (C4), so its fault entry has nothing to open; bandwidth at 0.3 V and 1.65 V is 4.03 MHz or more and slew_rise meets (signoff run signoff/buffer.toml at commit d99ceec); the row was cleared
    * - 5
      - The slow cold crossing (ss, -40 C) runs only each block's shortest bench. For the bias that is the dc bench, whose operating point can find the live state without the start-up device, so start-up is never run there and neither are the buffer's slew and ac benches.
      - high
@@ -87,32 +87,32 @@ The first review ("Design review of the buffer and bias plan") filed seven findi
      - NMOS follower and replica at unequal drain voltages: at 0.2 V the follower has 2.2 V of V_DS against the replica's 0.71 V, worth 9 mV to 12 mV of systematic offset.
      - high
      - The replica's drain sits on a copy of the X node. The cascode fix was ruled out by headroom: at the slow cold crossing it keeps the follower's V_DSsat only up to 0.99 V of OUT, against the 2.0 V hand-over edge; the copy reaches 2.18 V. The systematic term at 0.2 V falls from 18.0 mV to 22.6 mV unfixed to 0.11 mV to 0.16 mV at the locked corners; the P side's term at 3.1 V is -3.4 mV to -3.7 mV (-4.5 mV at the fast hot crossing). Both take gds at three drain voltages across the step. How the shared gate follows the switch is change H3.
-     - Hand analysis, sections Offset (drain term and unfixed column at every corner) and Drain voltage of the N follower. The drain term is compared with a second ngspice run (test ``offset_drain_term_ngspice``: 9.98 mV against 9.96 mV). Later the offset bench without mismatch at every corner.
+     - Hand analysis, sections Offset (drain term and unfixed column at every corner) and Drain voltage of the N follower. The drain term is compared with a second ngspice run (test ``offset_drain_term_ngspice``: 9.98 mV against 9.96 mV). Later the offset bench without mismatch at every corner. On the schematic (signoff run signoff/buffer.toml at commit d99ceec, nominal): OUT - IN at 0.2 V is 10.1 mV to 12.6 mV over the seven corners, with the drain fix drawn; no run separates the drain term from the others (pending ``own:review:feedback_cascode``).
      - settled by the hand analysis for the systematic term; the fix's auxiliary loop is open: pending ``own:review:drain_fix_bandwidth`` and ``own:analysis:drain_fix_loop``
    * - R3
      - Two follower loops fight in the hand-over: with 5 mV of mismatch the supply current reached 43 uA at tt.
      - high
      - Each X node has a finite DC resistance R_X (rppd, 180 kOhm in the P half and 185 kOhm in the N half, plus the hold diode's 1/gm). Setpoints 30 mV apart exchange 0.69 uA to 0.89 uA, under I_B at every corner; the least margin is 0.50 uA at ff_cold_rwcs.
-     - Hand analysis, section Loops in the hand-over. Later static_current_mismatch at every corner and a planted 5 mV threshold shift on each follower in turn.
-     - settled by the hand analysis; bench pending ``buffer:spec:static_current_mismatch``
+     - Hand analysis, section Loops in the hand-over. Later static_current_mismatch at every corner and a planted 5 mV threshold shift on each follower in turn. On the schematic (signoff run signoff/buffer.toml at commit d99ceec): the greatest of 40 samples is 10.75 uA (ff_cold_rwcs) to 19.79 uA (ss_hot_rbcs), against nominal 9.72 uA to 18.72 uA, so no sample shows the fight. The planted threshold shifts are not run yet.
+     - met on the schematic; the layout's figure pending ``buffer:spec:static_current_mismatch``
    * - R4
      - The off follower's feedback device conducts: the off half's X node rises with OUT and its feedback device sinks 5 uA to 12 uA.
      - high
      - The second review's rule replaces the plan's rail clamp: the off half's X node is held at its quiescent level and its feedback device is cut by a series switch. The switch's subthreshold leakage, from the feedback device's own operating point, is under 0.05 nA at the locked corners and 0.39 nA at the fast hot crossing.
-     - Hand analysis, section Loops in the hand-over, column off-half leakage. Later the static bench printing both feedback devices' currents, and static_current_mismatch.
-     - settled by the hand analysis; bench pending ``own:review:standby_keeps_class_ab``
+     - Hand analysis, section Loops in the hand-over, column off-half leakage. Later the static bench printing both feedback devices' currents, and static_current_mismatch. On the schematic (signoff run signoff/buffer.toml at commit d99ceec): the static bench's largest feedback currents over the sweep are 1.67 uA (P) and 1.62 uA (N) at tt, each the working half's own I_FB of 4u, so the idle half's feedback device does not conduct beyond its share.
+     - settled by the hand analysis and the static bench; pending ``own:review:standby_keeps_class_ab`` for slew_fall
    * - R5
      - QFG gate of the off half drifts to the rail: a half that turns on mid-step gave 10.5 uA in place of 65 uA at ss_hot.
      - high
      - The idle QFG gate is held one standby step below its bias, so the idle device carries 1/16 of I_Q (change H2). The peak from standby is the QFG device's current at that level plus the C_BAT kick of the X swing: with the P QFG device at 44/1 um it is 55.4 uA at ss_hot, the least of the locked corners, against the 50 uA that 5 V/us into 10 pF needs (33.2 uA at the fast hot crossing, which is not a row). The THD row at 47 pF needs 29.5 uA, met from quiescent at every corner. R_LARGE C_BAT is at least ten slews long at every corner. C_BAT's well in the N half moved to X_N (C3 below).
-     - Hand analysis, sections Peak output current and R_LARGE and C_BAT. Later slew_rise and slew_fall through 100 kOhm printing the QFG gates, and the two C_BAT fault entries.
-     - settled by the hand analysis at the locked corners; benches pending ``buffer:spec:slew_rise``, ``buffer:spec:slew_fall``
+     - Hand analysis, sections Peak output current and R_LARGE and C_BAT. Later slew_rise and slew_fall through 100 kOhm printing the QFG gates, and the two C_BAT fault entries. On the schematic (signoff run signoff/buffer.toml at commit d99ceec): slew_rise 5.77 V/us (ss_hot) to 6.80 V/us (ff_cold) meets the row, with pull-up peaks of 53 uA to 208 uA; slew_fall 4.27 V/us (ss_hot) to 4.97 V/us (ff_cold) misses it, with pull-down peaks of 18.7 uA to 45 uA, because the N half wakes from its standby share. The C_BAT fault entries wait for the layout.
+     - slew_rise met on the schematic; slew_fall missed, pending ``buffer:spec:slew_fall/schematic`` with three recorded attempts
    * - R6
      - Bandwidth bound by the capacitive X node: sqrt(gmb gm_out / (C_X C_L)) with C_X near 150 fF capped the -3 dB frequency near 3.3 MHz.
      - high
      - C_X is counted part by part (C_BAT in series with the QFG node, which holds the QFG gate and R_LARGE's line, and C_BAT's well: 169 fF to 210 fF at the locked corners). gmb gm_out exceeds the bound's need, scaled to the counted C_X, at every corner including the least I_REF (ff_cold_rwcs). R_X in rppd keeps the loop's Q at 1.14 to 1.26 over the locked corners, so f3dB at 10 pF is 4.16 MHz (P, ff_cold_rwcs) or more, and peaking 2.77 dB (N, ss_hot) or less at 10 pF and none at 47 pF. The QFG devices are at L = 1 um and 1.2 um, not the minimum the review asked for, because the QFG mismatch at X sets the N offset (change H4).
-     - Hand analysis, sections Bandwidth and peaking and Sizing attempts. The closed-loop function is compared with the closed-form second-order response (test ``closed_loop_second_order``), and the device gm and gmb with finite differences of a second ngspice run (tests ``device_points_nmos_slopes``, ``device_points_pmos_slopes``). Later the ac bench at every corner and the loop-gain probe.
-     - settled by the hand analysis; bench pending ``buffer:spec:bandwidth``, ``buffer:spec:peaking``
+     - Hand analysis, sections Bandwidth and peaking and Sizing attempts. The closed-loop function is compared with the closed-form second-order response (test ``closed_loop_second_order``), and the device gm and gmb with finite differences of a second ngspice run (tests ``device_points_nmos_slopes``, ``device_points_pmos_slopes``). Later the ac bench at every corner and the loop-gain probe. On the schematic (signoff run signoff/buffer.toml at commit d99ceec): bandwidth at 10 pF is 4.03 MHz (ff_cold_rwcs, 0.3 V) or more, peaking 2.99 dB (ss_hot, 0.3 V) or less; at 47 pF 1.30 MHz to 1.78 MHz with at most 0.07 dB. The loop gain's crossover at tt is 3.36 MHz (P, 3.0 V) and 2.92 MHz (N, 0.3 V) against 2.75 MHz and 2.97 MHz worked from the hand table's f0 and Q (doc/buffer.md, section Hand analysis beside the schematic at tt).
+     - met on the schematic; the layout's figures pending ``buffer:spec:bandwidth``, ``buffer:spec:peaking``
    * - R7
      - Current budgets leave out the I_REF spread: at ss, 125 C with best-case rppd I_REF rose 1.9 times and the buffer drew 23 uA.
      - high
@@ -176,22 +176,22 @@ One reviewer, a helper given only the specification tables, the plan, doc/buffer
      - Near the rails the idle half's followers have no headroom, so they can't take the idle QFG device's standby current back. At OUT = 0.2 V the idle P half put 686 nA into OUT at tt (997 nA at ss_hot_rbcs), where the plan expected 103 nA, which the reviewer put at about 45 mV of N offset.
      - high
      - Adopted as a rule: a device on OUT mirrored from the standby leg returns the idle QFG device's standby current, and outside the hand-over the idle followers are cut rather than scaled. The hand analysis counts the mismatch of the two copies of the leg (column return, under 0.3 mV) and keeps the inside-hand-over term (column idle QFG).
-     - Hand analysis, section Offset. Later the offset bench at 0.2 V and 3.1 V printing the idle half's current into OUT. Pending ``own:review:idle_return``.
+     - Hand analysis, section Offset. Later the offset bench at 0.2 V and 3.1 V printing the idle half's current into OUT. On the schematic (signoff run signoff/buffer.toml at commit d99ceec, nominal): the idle P half puts 90 nA to 226 nA into OUT at 0.2 V and the idle N half takes 212 nA to 328 nA out of it at 3.1 V, against the reviewer's 686 nA to 997 nA unreturned. Pending ``own:review:idle_return``.
    * - C2
      - The hold diode sits at V_DS = V_GS while the feedback device's drain is on OUT. With no mismatch the reviewer's P half read -14.3 mV at 3.1 V at tt, 11.4 mV of it from this term.
      - high
      - Adopted: the series switch that cuts the feedback device is biased as a cascode, so the feedback device sits at the hold diode's V_DS. The hand analysis now carries the term: 13.3 mV to 16.4 mV in the P half and 2.8 mV to 3.4 mV in the N half uncascoded (the P figure within 15 % of the reviewer's 11.4 mV at tt, from another R_X), and under 0.3 mV with the cascode.
-     - Hand analysis, section Offset, columns feedback drain and uncascoded. Later the offset bench without mismatch at 3.1 V. Pending ``own:review:feedback_cascode``.
+     - Hand analysis, section Offset, columns feedback drain and uncascoded. Later the offset bench without mismatch at 3.1 V. On the schematic (signoff run signoff/buffer.toml at commit d99ceec, nominal): OUT - IN at 3.1 V is -7.1 mV to -9.7 mV over the seven corners, against the reviewer's -14.3 mV uncascoded at tt; the bench does not separate the feedback drain term from the others. Pending ``own:review:feedback_cascode``.
    * - C3
      - C_BAT's NWell on the N QFG node: on the rising step X_N falls some 2.4 V, the well is driven to -0.87 V (tt) and clamped by its junction to the substrate, and when X_N returns the gate sits near 1.5 V, where the N QFG device draws 923 uA against a P half that gives 55 uA.
      - high
      - Adopted: in the N half C_BAT's NWell and its diffusions sit on X_N and its gate on the N QFG node, so no junction sits on that node; X_N stays above VSS. The reviewer's own decks without the junction show the gate returning to 0.59 V. The hand analysis counts the well on X_N (45.5 fF at tt), and bandwidth and peaking still meet. The kit's MIM capacitor, the reviewer's first fix, was not taken, because our primitives are the four HV devices and resistors.
-     - Hand analysis, sections Bandwidth and peaking (column cbat well) and R_LARGE and C_BAT. Later slew_rise through 100 kOhm printing both QFG gates. Pending ``own:review:cbat_well_side``.
+     - Hand analysis, sections Bandwidth and peaking (column cbat well) and R_LARGE and C_BAT. Later slew_rise through 100 kOhm printing both QFG gates. On the schematic (signoff run signoff/buffer.toml at commit d99ceec): the N QFG gate swings between -1.54 V and 1.05 V over the corners with no junction on it, and slew_rise meets its row at every corner (5.77 V/us or more), so the fight of the failing case does not appear. The row ``own:review:cbat_well_side`` was cleared on these figures (commit a727835); the layout must draw the well on X_N.
    * - C4
      - Keeping C_C (3.95 pF) with an auxiliary loop that follows the switch: the gate's time constant C_C / gm is 134 ns at full current and about 1 us at the standby fraction, and the gate lags by 49 mV to 55 mV of V_GS at each 100 kHz crossing, 150 mV to 170 mV of setpoint.
      - high
      - Adopted: C_C is dropped; the level-shifted diode connection makes the gate follow OUT by itself. analysis/sizing.tcl no longer carries a C_C, and the fault entry that opens C_C is to be replaced when the loop is designed.
-     - Hand analysis, section Drain voltage of the N follower. Pending ``own:analysis:drain_fix_loop`` and ``own:review:drain_fix_bandwidth``.
+     - Hand analysis, section Drain voltage of the N follower. On the schematic, with no C_C (signoff run signoff/buffer.toml at commit d99ceec): bandwidth at 0.3 V and 1.65 V, where the N half and its drain fix work, is 4.03 MHz or more at 10 pF, and slew_rise meets its row, so the row ``own:review:drain_fix_bandwidth`` was cleared (commit a727835). Pending ``own:analysis:drain_fix_loop`` for the loop's headroom (D3).
    * - C5
      - An isolation driven from a copy of OUT is an AC ground during the 10 ns cin step, so the whole p-well junction lands on IN: 83.5 fF to 102.6 fF at tt in place of 14.8 fF, and C_in at 0.3 V of 167 fF to 186 fF.
      - high
@@ -233,7 +233,7 @@ The first buffer schematic changed the plan in three places: the N follower's dr
      - The hand-over had an offset step: the series switches were cut at a share of 0.2 and the followers at 1/17, so near the cut the offset moved by 7 mV to 15 mV over 50 mV of IN (systematic -4.7 mV to -11.2 mV at 1.83 V to 1.91 V, worst at ss_hot_rbcs).
      - medium
      - Adopted: the series switch stacks are fed with u of the share less 5u/64 of the other share, so they cut at about the followers' share. The static sweep also showed the fight behind the step (at 1.36 V at tt the P feedback device jumped to 0.87 uA while its half had 3 % of the share, and the offset by 6.6 mV), so the hold diodes now carry u of their half's share: an idle X node sits at the feedback device's level for its share, and a half's feedback current follows its share.
-     - offset and static benches at every corner. The ff_cold sweep still shows an excursion near 1.9 V, see own:benches:resistor_state.
+     - offset and static benches at every corner. The sweeps still show a step where VCN cuts the N switch: 3.0 mV between 2.00 V and 2.04 V at tt and 3.1 mV within one 20 mV step at 1.93 V at ff_cold, the excursion near 1.9 V seen in an earlier ff_cold sweep (signoff run signoff/buffer.toml at commit d99ceec; doc/buffer.md, section Hand-over step). Pending ``own:review:handover_step``.
    * - D5
      - The P cut does not pull GP to VDD: GP clamps at OUT + 0.68 V through the P replica's drain junction (its NWell is on OUT), and 110 nA enters OUT at 0.2 V and tt.
      - low

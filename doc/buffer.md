@@ -87,20 +87,32 @@ The loop gain T comes from the closed loop H as T = H / (1 - H), because the fol
 
 ## Figures on the schematic
 
-From `.ci/run` on a clean clone at commit 8696063 (`signoff run signoff/buffer.toml`, nominal runs; the mismatch rows from the 40 fixed-seed samples of each corner). Bandwidth and peaking are at 10 pF; the 47 pF cases give 1.30 MHz to 1.78 MHz and at most 0.07 dB of peaking.
+From `signoff run signoff/buffer.toml` at commit d99ceec (nominal runs; the mismatch columns from the 40 fixed-seed samples of each corner, mean + 3 sigma for offset and the greatest sample for static current). The nominal figures are the same as in the clean-clone `.ci/run` at commit 8696063, which had the same schematic. Bandwidth and peaking are at 10 pF; the 47 pF cases give 1.30 MHz to 1.78 MHz and at most 0.07 dB of peaking.
 
 | corner | static (uA) | static, samples (uA) | bandwidth 0.3 / 1.65 / 3.0 V (MHz) | peaking 0.3 / 1.65 / 3.0 V (dB) | slew rise / fall (V/us) | OUT - IN at 0.2 / 3.1 V (mV) | offset, mean + 3 sigma (mV) |
 |---|---|---|---|---|---|---|---|
 | tt | 13.16 | 14.21 | 4.57 / 4.85 / 5.31 | 2.82 / 2.23 / 1.68 | 6.43 / 4.59 | 10.29 / -8.55 | 31.2 |
-| ss_hot | 15.02 | 15.93 | 4.46 / 4.64 / 5.36 | 2.99 / 2.38 / 1.98 | 5.77 / 4.27 | 10.65 / -7.86 | one sample at 258 |
+| ss_hot | 15.02 | 15.93 | 4.46 / 4.64 / 5.36 | 2.99 / 2.38 / 1.98 | 5.77 / 4.27 | 10.65 / -7.86 | 27.6 |
 | ff_cold | 12.12 | 13.32 | 4.61 / 5.18 / 5.53 | 2.51 / 1.90 / 1.35 | 6.80 / 4.97 | 12.55 / -7.18 | 36.0 |
 | ss_hot_rbcs | 18.72 | 19.79 | 5.10 / 5.32 / 5.96 | 2.84 / 2.27 / 1.78 | 6.43 / 4.55 | 11.36 / -9.68 | 28.8 |
-| ff_cold_rwcs | 9.72 | one sample at 1446, one with no operating point | 4.03 / 4.52 / 4.85 | 2.66 / 2.09 / 1.52 | 5.87 / 4.52 | 11.99 / -7.06 | 35.1, two samples with no operating point |
+| ff_cold_rwcs | 9.72 | 10.75 | 4.03 / 4.52 / 4.85 | 2.66 / 2.09 / 1.52 | 5.87 / 4.52 | 11.99 / -7.06 | 35.2 from 39 samples; sample 27 has no operating point |
 | sf | 13.18 | 14.23 | 4.57 / 4.85 / 5.32 | 2.80 / 2.24 / 1.71 | 6.57 / 4.56 | 10.13 / -8.59 | 31.0 |
-| fs | 13.13 | 14.19 | 4.57 / 4.84 / 5.30 | 2.84 / 2.23 / 1.63 | 6.24 / 4.57 | 10.41 / -8.52 | one sample at 395 |
+| fs | 13.13 | 14.19 | 4.57 / 4.84 / 5.30 | 2.84 / 2.23 / 1.63 | 6.24 / 4.57 | 10.41 / -8.52 | 31.4 |
 | limit | 20 | 20 | 4 | 3 | 5 | | 25 |
 
-Static current, bandwidth, peaking and slew_rise meet their rows at every corner. slew_fall misses at every corner, and the offset row misses at every corner that could be judged. The outlying samples (1446 uA at ff_cold_rwcs, 258 mV at ss_hot, 395 mV at fs) and the three samples with no operating point are not traced yet. An earlier offset sweep at ff_cold showed a state in which R_LARGE carried no current with 0.49 V across it after gmin stepping, which points to a solver state of the kit's resistor model rather than the circuit, but that was not shown for these samples.
+Static current (nominal and with mismatch), bandwidth, peaking and slew_rise meet their rows at every corner. slew_fall misses at every corner, and the offset row misses at every corner: the sigma is 4.5 mV to 6.0 mV over the corners on a mean of 14 mV to 18 mV, of which the nominal OUT - IN at the range's ends is 10.1 mV to 12.6 mV.
+
+The slew bench also prints the nodes of the second review's case 2 and of the review of the changed plan's C3 (same run). The P QFG gate swings between 2.34 V and 5.08 V over the corners and the N QFG gate between -1.54 V and 1.05 V; no junction sits on either, as C3 asked. The isolation node rises to 4.05 V to 4.16 V on the steps and stays at or above 2.71 V. The pull-up peak is 53 uA (ss_hot) to 208 uA (ff_cold), the pull-down peak 18.7 uA (ss_hot_rbcs) to 45 uA (ff_cold). The step source gives 0.68 pC to 2.04 pC in each edge's first 5 us.
+
+### False states of the DC sweeps
+
+An earlier run (the clean-clone `.ci/run` at commit 8696063) gave three mismatch samples far from the others: 1446 uA of static current at ff_cold_rwcs sample 29, and offsets of 258 mV at ss_hot sample 1 and 395 mV at fs sample 40. Each was rerun alone from its run folder. With ngspice's default of 100 Newton iterations in place of the 1000 that the starting guesses then set, all three read like the rest: 8.76 uA, 11.12 mV and 13.96 mV. At ss_hot sample 1 the sweep printed at 1.12 V showed the false state: after gmin stepping the P QFG gate QP stood at 7.58 V against 2.89 V one point before, so R_LARGE, whose other end is the QFG bias diode's gate, had some 4.7 V across it and carried almost nothing, and OUT - IN swung between -258 mV and +218 mV over the next points; ngspice had warned of a singular matrix inside R_LARGE's rhigh segments. The starting guesses now leave Newton at 100 iterations (commit d99ceec), which also brought ff_cold_rwcs static sample 33 to an operating point and cut the buffer's signoff run from 11 min 21 s to 7 min 35 s on 8 cores.
+
+One sample, ff_cold_rwcs sample 27 of the offset bench, still ends with no operating point: gmin stepping, source stepping and the transient fallback all fail at one sweep point. With `.option rshunt=1e12` (1 TOhm from every node to ground) it runs and reads 22.1 mV. The shunt is not kept in the benches, because it moves the nominal figures: at tt, OUT - IN at 3.1 V goes from -8.55 mV to -7.23 mV. Comparing the two operating points at IN = 3.1 V names the nodes that only leakage holds: VCNM in the idle N half's switch stack (117 mV apart), the isolation node (32 mV) and the stacked nodes of the P half's sink (12 mV), which move XP by 4.4 mV. That the P half's figure at 3.1 V rests on currents of some pA is a weakness of its own, named in the closing note of the schematic's issue and not yet traced further.
+
+### Hand-over step
+
+The static sweep at tt, printed at every point, shows OUT - IN falling by 3.0 mV between IN = 2.00 V and 2.04 V, where the N half's series switch is cut: its gate VCN runs from 2.30 V to 3.08 V, and FN goes to VDD. At ff_cold (nominal) it is 3.1 mV within one 20 mV step, from 1.92 V to 1.94 V, with VCN from 2.22 V to 2.92 V. In mismatch samples the step is sharper (3.8 mV within one 20 mV step at tt sample 36, with XP 12 mV lower after it), and ngspice needs gmin stepping there. The step is inside the offset row's figure, but a step in the transfer curve is distortion, so the thd bench of the buffer's remaining benches judges it (pending row `own:review:handover_step`).
 
 ## Hand analysis beside the schematic at tt
 
@@ -109,11 +121,12 @@ Static current, bandwidth, peaking and slew_rise meet their rows at every corner
 | static current (uA) | 11.25 | 13.16 | +17 % |
 | bandwidth at 10 pF, P half (3.0 V) / N half (0.3 V) (MHz) | 4.45 / 4.77 | 5.31 / 4.57 | +19 % / -4 % |
 | peaking at 10 pF, P / N (dB) | 2.33 / 2.50 | 1.68 / 2.82 | -28 % / +13 % |
+| loop-gain crossover at 10 pF, P (3.0 V) / N (0.3 V) (MHz) | 2.75 / 2.97 | 3.36 / 2.92 | +22 % / -2 % |
 | peak slew current, pull-up / pull-down (uA) | 208 / 264 or more (107 / 200 from standby) | 138 / 35 | -34 % / -87 % |
 | offset sigma, P half at 3.1 V / N half at 0.2 V (mV) | 5.74 / 7.18 | 6.56 / 8.02 | +14 % / +12 % |
 
 - The static current is higher than the hand figure mainly because the feedback current is twice the sizing's (I_FB = 4u) and the hold diodes, switch references and drain fix add legs the hand sum did not hold.
-- The P half's bandwidth is higher and its peaking lower because its QFG device is at L = 0.5 um, with less gate capacitance on X through C_BAT, and R_X is smaller than the sizing's.
+- The P half's bandwidth and crossover are higher and its peaking lower because its QFG device is at L = 0.5 um, with less gate capacitance on X through C_BAT (R_X is 787.68 squares against the sizing's 700.16). The hand crossover is worked from the hand table's f0 and Q: its closed loop is f0^2 / (s^2 + s f0 / Q + f0^2), so the loop gain H / (1 - H) is f0^2 / (s (s + f0 / Q)), which falls to 1 where f^2 = (sqrt(f0^4 / Q^4 + 4 f0^4) - f0^2 / Q^2) / 2 (3.28 MHz and Q 1.18 for P, 3.50 MHz and Q 1.22 for N). The ac bench takes the same H / (1 - H) from its closed loop, because the followers take IN - OUT at their bulks.
 - The peak slew currents differ by more than 20 %, because the hand figure is the QFG device's current at a V_GS kicked by the whole X swing at once, while on the schematic an idle half wakes from its standby share and its X node starts about 0.1 V nearer the rail. The pull-down peak of 35 uA is reached only after the N half's gate GN has come back up, which is why slew_fall misses. Pending rows `buffer:spec:slew_fall/schematic` and `own:review:standby_keeps_class_ab` carry this.
 - The offset sigmas are within 15 % of the hand figures, as the hand formula's 14 % to 16 % shortfall against Monte Carlo (own:analysis:offset_sigma_low) predicted.
 

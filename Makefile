@@ -11,7 +11,7 @@ LEFS := $(CELLS:%=lef/%.lef)
 
 .SECONDEXPANSION:
 
-.PHONY: all gds netlists lef signoff test analysis attempts check-rings check-centroid klvs check-lu-b check-wide-metal check-rules checks datasheet test-cace clean
+.PHONY: all gds netlists lef signoff test analysis attempts check-rings check-centroid klvs check-lu-b check-wide-metal check-rules checks datasheet test-cace mc crossings clean
 
 all: gds netlists build/buffer/wells_schematic.sp
 
@@ -86,13 +86,37 @@ $(CACE_VENV)/bin/cace:
 	python3 -m venv $(CACE_VENV)
 	$(CACE_VENV)/bin/pip install --quiet cace==2.13.0
 
-# CACE datasheet of the bias block on its schematic; rewrites doc/bias_datasheet.md (minutes)
-datasheet: $(CACE_VENV)/bin/cace build/netlists/bias.spice
-	CACE=$(CACE_VENV)/bin/cace cace/bias/datasheet.sh
+# CACE datasheets of the bias block and the buffer on their schematics; rewrite
+# doc/bias_datasheet.md (minutes) and doc/buffer_datasheet.md (some 10 minutes).
+# Both are rendered even when a row of the first misses.
+datasheet: $(CACE_VENV)/bin/cace build/netlists/bias.spice build/netlists/buffer.spice build/buffer/wells_schematic.sp
+	@status=0; \
+	CACE=$(CACE_VENV)/bin/cace cace/bias/datasheet.sh || status=$$?; \
+	CACE=$(CACE_VENV)/bin/cace cace/buffer/datasheet.sh || status=$$?; \
+	exit $$status
 
-# Tests of the datasheet's own scripts (figure reader, limits against the lock)
+# Tests of the datasheets' own scripts (figure readers, limits against the lock)
 test-cace: $(CACE_VENV)/bin/cace
 	$(CACE_VENV)/bin/python -m unittest discover -s cace/bias/scripts -p 'test_*.py'
+	$(CACE_VENV)/bin/python -m unittest discover -s cace/buffer/scripts -p 'test_*.py'
+
+# Offset of the buffer's schematic on 300 fixed-seed mismatch samples at tt,
+# outside CI (some 20 minutes of one core); figures in build/mc/spec
+mc: all
+	signoff sim signoff/buffer.toml offset --schematic --corner tt --samples 300 --out build/mc
+
+# The supply crossings, outside CI (benches/crossings.tcl): bias start-up with
+# both ramps at 3.0 V and 3.3 V and the buffer's slew and ac at the slow cold
+# crossing, and static, offset and slew at the fast hot one (3.0 V) and with
+# the passives against the transistors. Every run goes on past a miss.
+crossings: all
+	tclsh benches/crossings.tcl bias
+	tclsh benches/crossings.tcl buffer
+	@status=0; \
+	signoff sim build/crossings/bias.toml startup --schematic --corner ss_cold --at vdd=3.0,3.3 --samples 0 --out build/crossings/bias_slow_cold || status=1; \
+	signoff sim build/crossings/buffer.toml slew ac --schematic --corner ss_cold --samples 0 --out build/crossings/buffer_slow_cold || status=1; \
+	signoff sim build/crossings/buffer.toml static offset slew --schematic --corner ff_hot,ss_cold_rbcs,ff_hot_rwcs --samples 0 --out build/crossings/buffer_others || status=1; \
+	exit $$status
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

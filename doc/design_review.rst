@@ -35,7 +35,7 @@ The second review filed five cases, and all five hold for the plan as written. N
      - medium
      - THD at 47 pF is also run on the fixed-seed mismatch samples as an own row with the same -40 dB limit. Nominal THD at 47 pF is budgeted at -45 dB or better.
      - Own row ``thd_47p_mismatch`` of the buffer config, beside thd_47p. Pending row ``thd_mismatch``.
-     - not built yet
+     - built: the row runs the 40 samples at tt and misses, -37.92 dB to -33.58 dB (signoff sim of the thd bench, 2026-12-25), as the nominal design does; pending ``buffer:spec:thd_47p_mismatch/schematic``
    * - 4
      - If headroom picks the second drain-voltage fix, the shared gate of the NMOS follower and replica is set by a slow auxiliary loop. Above that loop's bandwidth the follower's gain is gmb/(gm + gmb) = 0.24 (-12 dB), and on a large step the gate lags OUT by volts.
      - high
@@ -47,7 +47,7 @@ The second review filed five cases, and all five hold for the plan as written. N
      - high
      - At the slow cold crossing we also run the bias startup bench with both ramps and the buffer's slew and ac benches. A miss is kept as a row.
      - The slow cold crossing run outside CI, reading startup_time, startup_final, slew_rise, slew_fall, bandwidth and peaking. Pending row ``startup_slow_cold``.
-     - not built yet
+     - run (``make crossings``, 2026-12-25): the bias starts with both ramps; the buffer meets peaking and slew_rise and misses bandwidth at 0.3 V (3.98 MHz) and slew_fall (3.99 V/us), kept in ``own:crossings:slow_cold_fast_hot``
 
 Two of these rules were later refined by the hand analysis and the review of the changed plan, below. Case 2's QFG gate is held one standby step below its bias (1/16 of I_Q), not at it, with a return device near the rails (H2, C1). Case 4's coupling capacitor is dropped once the auxiliary loop is a level-shifted diode connection that follows the switch (H3, C4).
 
@@ -81,8 +81,8 @@ The first review ("Design review of the buffer and bias plan") filed seven findi
      - Input capacitance undercounted: at 3.0 V the isolated p-well sees only 0.3 V of reverse bias, and the follower junctions are not bootstrapped within 10 ns, so the plan's sum reached 122 fF against 100 fF.
      - high
      - Every part on IN is counted from the kit's models at its real bias, at 0.3 V, 1.65 V and 3.0 V, with the isolation behind its off-biased pseudo-resistor in series with the p-well junction. The pseudo-resistor stays under about 100 MOhm, because the isolbox model leaks enough at 125 C to let a 1 GOhm one sag the isolation 0.2 V. The design still misses at 0.3 V at the hot corners, by 1.5 fF and 1.7 fF (101.5 fF at ss_hot, 101.7 fF at ss_hot_rbcs; 98.3 fF at tt). The isolation driven from a copy of OUT, first proposed for it, is rejected (C5 below).
-     - Hand analysis, section Input capacitance, every corner at three levels. The hand sum is compared with an ngspice transient of the series-R step on the same parts (test ``cin_parts_against_step``: 79.2 fF, within 0.3 %). Later the cin bench on schematic and layout, and ``own:checks:cin_hand_sum``.
-     - open: pending ``buffer:spec:input_capacitance`` and ``own:analysis:input_capacitance_hot``
+     - Hand analysis, section Input capacitance, every corner at three levels. The hand sum is compared with an ngspice transient of the series-R step on the same parts (test ``cin_parts_against_step``: 79.2 fF, within 0.3 %). Later the cin bench on schematic and layout, and ``own:checks:cin_hand_sum``. On the schematic (signoff sim of the cin bench at the seven corners, 2026-12-25) it reads 108.7 fF to 140.5 fF at the 21 points, 20 % to 25 % above the hand totals, mostly the N follower pair's dummies on IN, which the hand sum left out (doc/buffer.md, section Input capacitance). The well-junction script agrees with a hand sum of area and perimeter to six digits (tests/cases/buffer_cin.tcl).
+     - open: pending ``buffer:spec:input_capacitance/schematic`` and ``own:analysis:input_capacitance_hot``
    * - R2
      - NMOS follower and replica at unequal drain voltages: at 0.2 V the follower has 2.2 V of V_DS against the replica's 0.71 V, worth 9 mV to 12 mV of systematic offset.
      - high
@@ -223,7 +223,7 @@ The first buffer schematic changed the plan in three places: the N follower's dr
      - THD at 100 kHz and 47 pF reached -32.5 dB to -36.2 dB over the corners, because the idle QFG device conducts: its standby step passes through R_LARGE C_BAT (10 us, a whole period), so the gate settles near the average of its two levels and the idle device carried 11.6 uA at the sine's peak.
      - high
      - None yet. The THD bench belongs to the next issue; this finding is its first case. The standby step is made by the bias leg's current, which reaches the QFG gate only through R_LARGE, and the schematic keeps that.
-     - The thd bench of the next issue, printing the idle QFG current at both peaks. Pending ``own:review:standby_through_rlarge``.
+     - The thd bench, printing both QFG gates over the record. On the schematic (signoff sim of the thd bench, 2026-12-25) THD at 47 pF is -36.58 dB to -35.55 dB over the seven corners and -36.15 dB at tt, and at the upper peak the idle N QFG device still sinks 5.5 uA at tt. R_LARGE a quarter and twice as long gave -33.83 dB and -36.83 dB at tt (doc/sizing_attempts.md). Pending ``own:review:standby_through_rlarge`` and ``buffer:spec:thd_47p/schematic``.
    * - D3
      - The drain fix runs out of headroom below V_SW + 0.5 V: MPK needs XC above OUT + V_GS(N) + V_SDsat, and at the slow cold crossing DRN leaves XC by more than 5 mV from OUT = 1.45 V (from 1.96 V to 2.06 V at the locked corners), worth 10.3 mV of drain-term offset at 2.0 V.
      - medium

@@ -37,9 +37,11 @@ set buffer_config [file join $root signoff buffer.toml]
 set buffer_entry build/buffer/wells_schematic.sp
 set buffer_wells [file join $root $buffer_entry]
 set buffer_netlist [file join $root build netlists buffer.spice]
-set buffer_decks [lmap bench {static offset ac slew} {file join $root benches buffer $bench.sp}]
+# every deck that the config lists
+set buffer_decks [lmap {line deck} [regexp -all -inline -line {^deck\s*=\s*"([^"]+)"} [buffer_file $buffer_config]] {file join $root $deck}]
 
 test buffer_decks_load_wells {
+    assert {[llength $buffer_decks] == 8} "[llength $buffer_decks] decks in $buffer_config, not 8"
     set count [buffer_check_wells $buffer_config $buffer_entry $buffer_wells $buffer_netlist $buffer_decks]
     assert {$count == 6} "$count junctions checked, not 6"
 }

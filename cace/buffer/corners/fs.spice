@@ -1,0 +1,10 @@
+* corner fs
+.lib cornerMOSlv.lib mos_fs
+.lib cornerMOShv.lib mos_fs
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.lib cornerDIO.lib dio_tt
+.include sg13g2_bondpad.lib
+.option seed=1
+.temp 27

@@ -41,7 +41,7 @@ Our own scripts for two of the kit's rules, LU.b (every N+ area outside a well w
 | lef/ | LEF views, compared with the built ones on every run |
 | tests/cases/ | generator, analysis and check cases |
 | tests/faults/ | patches of planted faults |
-| cace/ | CACE datasheets: the bias block's testbenches, corners and figure reader; `make datasheet` renders doc/bias_datasheet.md |
+| cace/ | CACE datasheets: the bias block's and the buffer's testbenches, corners and figure readers; `make datasheet` renders doc/bias_datasheet.md and doc/buffer_datasheet.md |
 | doc/ | design notes and the design review |
 
 The built views go to `build/` (GDS, Magic views, netlists, LEF, signoff logs) and are never committed.

@@ -21,3 +21,15 @@ Each attempt is at tt, on the nominal schematic, and reads OUT - IN at the ends 
 | 1 | N QFG device 36/1.8 um and its bias diode 9/1.8 um, for less drain conductance on OUT | 10.62 (from 12.45) | -7.63 (from -8.55) | bandwidth 3.51 MHz and peaking 3.12 dB at ff_cold_rwcs | no |
 | 2 | the P return device 1.8 times wider, to take back the idle P QFG device's current near the low rail | 8.98 | -12.49 | | no |
 | 3 | R_X of the N half 25 % larger, for more loop gain | 11.43 | -8.55 | peaking 2.91 dB at ff_cold_rwcs | 15 % kept, for bandwidth |
+
+### thd_47p
+
+Each attempt is a run of the thd bench at tt on the nominal schematic (`signoff sim signoff/buffer.toml thd offset slew --corner tt --schematic`, in a separate worktree, with the deck's time step then held to 50 ns), against -36.12 dB at 47 pF and -33.88 dB at 68 pF before them. Over one period the third harmonic leads (-38.9 dB, then the second at -43.0 dB and the fifth at -45.6 dB), and OUT falls short of both peaks by about 37 mV. At the upper peak the idle N QFG device still sinks 5.5 uA: as the N half goes idle its X node rises by some 0.25 V to its hold level, C_BAT carries that step onto the N QFG gate, and the standby step that should lower the gate reaches it only through R_LARGE.
+
+| attempt | change | THD 47 pF (dB) | THD 68 pF (dB) | other rows at tt | kept |
+|---|---|---|---|---|---|
+| 1 | the series switches' stacks fed with u of their share alone, without the 5u/64 taken from the other share, for a softer cut | -36.33 | -34.05 | OUT - IN at 3.1 V -7.85 mV | no |
+| 2 | R_LARGE a quarter as long (about 2.3 us with C_BAT), so the standby step reaches the idle QFG gate sooner | -33.83 | -32.19 | slew_fall 4.59 V/us | no |
+| 3 | R_LARGE twice as long (about 18 us) | -36.83 | -34.45 | slew_fall 4.88 V/us, slew_rise 6.40 V/us | no, for twice the resistor's area |
+
+A shorter R_LARGE makes the QFG coupling's high-pass corner come nearer the signal and loses more than the quicker standby gains, and a longer one gains 0.7 dB. Neither touches the X node's step into the idle QFG gate, which is where the next change must go.

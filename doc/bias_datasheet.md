@@ -1,6 +1,6 @@
 # Bias block datasheet
 
-CACE 2.13.0 made this datasheet in run RUN_2026-12-25_06-49-56 at commit 4ca370d.
+CACE 2.13.0 made this datasheet in run RUN_2026-12-25_13-47-32 at commit d263f8f with uncommitted changes to the schematic, benches or datasheet.
 It is the schematic (cells/bias/bias.sch, netlisted by xschem), not the layout, at the corners tt, ss_hot, ff_cold, ss_hot_rbcs, ff_cold_rwcs, sf, fs of signoff/bias.limits.toml.
 Each CACE testbench in cace/bias/templates sets the corner and the row's VDD or ramp time and includes the signoff bench benches/NAME.sp whole, so the stimulus and the measurement are the signoff bench's own.
 The limits are those of the locked table. The stretch row is judged against its limit like the others but gates no sign-off.
@@ -13,7 +13,7 @@ The limits are those of the locked table. The stretch row is judged against its 
 
 |      Parameter       |         Tool         |     Result      | Min Limit  |  Min Value   | Typ Target |  Typ Value   | Max Limit  |  Max Value   |  Status  |
 | :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
-| Start-up time (us)   | ngspice              | t_settle_us          |                |           |             |           |           20 |    1.34116 |   Pass ✅    |
+| Start-up time (us)   | ngspice              | t_settle_us          |                |           |             |           |           20 |    1.31707 |   Pass ✅    |
 | I_REF after start-up over I_REF at the operating point | ngspice              | iref_ratio           |            0.98 |   0.999996 |             |           |         1.02 |        1.0 |   Pass ✅    |
 | Line sensitivity (%/V) | ngspice              | iref_pct_per_v       |                |           |             |           |            2 |  0.0390909 |   Pass ✅    |
 | I_REF at 125 C over I_REF at -40 C | ngspice              | iref_hot_cold        |                |           |             |           |          2.5 |   1.615135 |   Pass ✅    |
@@ -28,13 +28,13 @@ The limits are those of the locked table. The stretch row is judged against its 
 
 | run | corner | tramp | t_settle_us | iref_ratio |
 | :-- | -----: | ----: | ----------: | ---------: |
-| run_00 | tt | 1u | 1.104 | 1.000 |
-| run_01 | ss_hot | 1u | 1.341 | 1.000 |
-| run_02 | ff_cold | 1u | 0.909 | 1.000 |
-| run_03 | ss_hot_rbcs | 1u | 1.284 | 1.000 |
-| run_04 | ff_cold_rwcs | 1u | 0.959 | 1.000 |
-| run_05 | sf | 1u | 1.108 | 1.000 |
-| run_06 | fs | 1u | 1.104 | 1.000 |
+| run_00 | tt | 1u | 1.069 | 1.000 |
+| run_01 | ss_hot | 1u | 1.317 | 1.000 |
+| run_02 | ff_cold | 1u | 0.876 | 1.000 |
+| run_03 | ss_hot_rbcs | 1u | 1.260 | 1.000 |
+| run_04 | ff_cold_rwcs | 1u | 0.926 | 1.000 |
+| run_05 | sf | 1u | 1.071 | 1.000 |
+| run_06 | fs | 1u | 1.070 | 1.000 |
 | run_07 | tt | 1m | 0.000 | 1.000 |
 | run_08 | ss_hot | 1m | 0.000 | 1.000 |
 | run_09 | ff_cold | 1m | 0.000 | 1.000 |

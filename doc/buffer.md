@@ -82,6 +82,10 @@ Every testbench feeds the buffer from the bias block's schematic on its own supp
 | offset | offset_max_mv over 0.2 V to 3.1 V, offset_low_mv and offset_high_mv at 0.1 V and 3.2 V, OUT - IN at 0.2 V and 3.1 V, the idle half's current into OUT at 0.2 V (P) and 3.1 V (N) |
 | ac | bw_mhz, peaking_db and the loop gain's crossover_mhz at IN 0.3 V, 1.65 V and 3.0 V with 10 pF and 47 pF |
 | slew | sr_rise and sr_fall between 0.49 V and 2.81 V for 0.2 V to 3.1 V steps through 100 kOhm, the charge drawn from IN, XP, XN, both QFG gates, the isolation node and the pull-up and pull-down peaks |
+| thd | thd_db of harmonics 2 to 9 for 2 Vpp at 100 kHz around 1.65 V, with 47 pF and 68 pF, over ten whole periods after five; both QFG gates' extremes; thd_own_db and thd_fft_diff_db from our own DFT of the same record |
+| cin | cin_ff, the time constant of a 100 mV step through 100 kOhm at IN 0.3 V, 1.65 V and 3.0 V over 100 kOhm, with 10 pF on OUT; printed only once IN has settled to 0.1 % of the step |
+| psrr | psrr_db at 100 kHz with the ripple on VDD and the bias block's VDDB together, psrr_vdd_db with it on VDD alone, IN at 0.3 V, 1.65 V and 3.0 V, 10 pF |
+| noise | vn_out_uv, the output noise from 100 Hz to 4 MHz with IN at 1.65 V from an ideal source and 10 pF, the bias block's noise included |
 
 The loop gain T comes from the closed loop H as T = H / (1 - H), because the followers take IN - OUT at their bulks. The offset, static and slew benches read device currents (@n...[ids]), which the extracted netlist will name differently.
 
@@ -104,6 +108,8 @@ Static current (nominal and with mismatch), bandwidth, peaking and slew_rise mee
 
 The slew bench also prints the nodes of the second review's case 2 and of the review of the changed plan's C3 (same run). The P QFG gate swings between 2.34 V and 5.08 V over the corners and the N QFG gate between -1.54 V and 1.05 V; no junction sits on either, as C3 asked. The isolation node rises to 4.05 V to 4.16 V on the steps and stays at or above 2.71 V. The pull-up peak is 53 uA (ss_hot) to 208 uA (ff_cold), the pull-down peak 18.7 uA (ss_hot_rbcs) to 45 uA (ff_cold). The step source gives 0.68 pC to 2.04 pC in each edge's first 5 us.
 
+`make mc` runs the offset bench on 300 fixed-seed samples at tt, outside CI. Its run of 2026-12-25 (at the schematic of commit d99ceec) gave a mean of 14.44 mV and a sigma of 5.04 mV for offset_max_mv, so mean + 3 sigma is 29.56 mV against 31.2 mV from the 40 samples of CI; the greatest sample reads 37.03 mV, and every sample reached its operating point.
+
 ### False states of the DC sweeps
 
 An earlier run (the clean-clone `.ci/run` at commit 8696063) gave three mismatch samples far from the others: 1446 uA of static current at ff_cold_rwcs sample 29, and offsets of 258 mV at ss_hot sample 1 and 395 mV at fs sample 40. Each was rerun alone from its run folder. With ngspice's default of 100 Newton iterations in place of the 1000 that the starting guesses then set, all three read like the rest: 8.76 uA, 11.12 mV and 13.96 mV. At ss_hot sample 1 the sweep printed at 1.12 V showed the false state: after gmin stepping the P QFG gate QP stood at 7.58 V against 2.89 V one point before, so R_LARGE, whose other end is the QFG bias diode's gate, had some 4.7 V across it and carried almost nothing, and OUT - IN swung between -258 mV and +218 mV over the next points; ngspice had warned of a singular matrix inside R_LARGE's rhigh segments. The starting guesses now leave Newton at 100 iterations (commit d99ceec), which also brought ff_cold_rwcs static sample 33 to an operating point and cut the buffer's signoff run from 11 min 21 s to 7 min 35 s on 8 cores.
@@ -113,6 +119,73 @@ One sample, ff_cold_rwcs sample 27 of the offset bench, still ends with no opera
 ### Hand-over step
 
 The static sweep at tt, printed at every point, shows OUT - IN falling by 3.0 mV between IN = 2.00 V and 2.04 V, where the N half's series switch is cut: its gate VCN runs from 2.30 V to 3.08 V, and FN goes to VDD. At ff_cold (nominal) it is 3.1 mV within one 20 mV step, from 1.92 V to 1.94 V, with VCN from 2.22 V to 2.92 V. In mismatch samples the step is sharper (3.8 mV within one 20 mV step at tt sample 36, with XP 12 mV lower after it), and ngspice needs gmin stepping there. The step is inside the offset row's figure, but a step in the transfer curve is distortion, so the thd bench of the buffer's remaining benches judges it (pending row `own:review:handover_step`).
+
+### Distortion
+
+The thd bench records OUT over ten whole periods on a grid of 8192 points, so the harmonics fall on whole bins of ngspice's fft with no window. Its post script (`benches/buffer/thd_fft.tcl`) takes its own DFT of the same record and fails the run if the two figures differ by more than 1 dB; on the buffer they agree to better than 1e-8 dB in signoff's runs (ngspice labels the bins by the record's span less one step, so the deck prints bin_hz as 10001 Hz while the harmonics lie on bins 10 to 90), and on a stand-in with known harmonics both read the hand figure within 0.05 dB (tests/cases/thd_fft.tcl).
+
+| corner | THD 47 pF (dB) | THD 68 pF (dB) |
+|---|---|---|
+| tt | -36.15 | -33.91 |
+| ss_hot_rbcs | -35.55 | -32.91 |
+| all seven | -36.58 to -35.55 | -34.46 to -32.91 |
+| limit | -40 | -40 (stretch) |
+
+The figures are from `signoff sim signoff/buffer.toml thd cin --schematic` of 2026-12-25 on the decks as committed with them, and the 40 mismatch samples at tt give -37.92 dB to -33.58 dB (own row thd_47p_mismatch). The row misses at every corner. At tt the third harmonic leads at -38.9 dB, then the second at -43.0 dB and the fifth at -45.6 dB. OUT falls short of both peaks by some 37 mV, because the idle half's QFG device still conducts there (5.5 uA in the N half at the upper peak). As a half goes idle its X node moves by some 0.25 V to its hold level, and C_BAT carries that step onto the QFG gate in the direction that turns the device on. The standby step that should turn it down reaches the gate only through R_LARGE. The three attempts on the row are in doc/sizing_attempts.md.
+
+### Supply rejection and noise
+
+Both are stretch rows, and both miss at every corner. The figures are from `signoff sim signoff/buffer.toml psrr noise --schematic --samples 0` at the seven corners of 2026-12-25.
+
+| corner | psrr_db at 0.3 / 1.65 / 3.0 V (dB) | psrr_vdd_db at 0.3 / 1.65 / 3.0 V (dB) | vn_out_uv (uV) |
+|---|---|---|---|
+| tt | 14.66 / 27.61 / 13.31 | 14.65 / 37.05 / 13.31 | 230.9 |
+| ss_hot | 15.59 / 27.50 / 14.51 | 15.59 / 35.51 / 14.51 | 257.2 |
+| ff_cold | 14.05 / 26.12 / 12.42 | 14.05 / 34.60 / 12.42 | 202.8 |
+| ss_hot_rbcs | 15.47 / 27.13 / 14.13 | 15.46 / 35.70 / 14.13 | 239.4 |
+| ff_cold_rwcs | 14.21 / 27.29 / 12.68 | 14.20 / 35.80 / 12.68 | 217.3 |
+| sf | 14.71 / 27.19 / 13.34 | 14.70 / 36.16 / 13.34 | 231.0 |
+| fs | 14.61 / 28.06 / 13.25 | 14.60 / 38.00 / 13.25 | 230.9 |
+| limit (stretch) | at least 40 | | at most 150 |
+
+Below the R_LARGE C_BAT corner (about 16 kHz) each QFG gate sits on its bias diode, on the QFG device's own rail, and the rejection is 41 dB to 60 dB at 1 Hz. At 100 kHz C_BAT holds the QFG gate on its X node instead. XP is held from VSS and XN from VDD, so in both halves the ripple lands on the QFG device's gate drive, and the loop takes it back only through gmb R_X. With c = C_BAT / (C_BAT + C_gg) of 0.94, v_out / v_dd = c gm_Q / (gmb R_X (c gm_Q + gm_FB)) gives 12.5 dB for the P half at 3.0 V and 13.2 dB for the N half at 0.3 V at tt, against 13.3 dB and 14.7 dB on the schematic. At 1.65 V the halves push against each other, and the residual (37.05 dB with VDD alone) is not traced. With VDDB rippled too, V_SW carries half the ripple and moves the hand-over, which alone leaves 29.7 dB, so psrr_db falls to 27.6 dB.
+
+The noise is mostly the channel noise of the bulk-driven followers and replicas and of the current sources on their drains, referred to IN through the follower's small gmb. At 2qI per device in weak inversion this gives 154 nV/rtHz for the P half and 183 nV/rtHz for the N half, 120 nV/rtHz for the two at 1.65 V, and 240 uV flat to 4 MHz against 230.9 uV on the schematic at tt. On the schematic the closed loop lifts the density to 1.28 times near 2.5 MHz, so 79 % of the power lies between 1 MHz and 4 MHz.
+
+### Input capacitance
+
+The cin bench steps the source 100 mV up through 100 kOhm with a 200 ps edge and takes the time from the edge's midpoint to 63.2 % of the step at IN, between IN's own levels before the step and 2 us after it. The figures are from the same `signoff sim signoff/buffer.toml thd cin --schematic` run at the seven corners, beside the totals of the hand analysis (section Input capacitance (R1) of doc/hand_analysis.md), which hold 5 fF of routing that the schematic has not.
+
+| corner | 0.3 V (fF) | 1.65 V (fF) | 3.0 V (fF) | hand at 0.3 / 1.65 / 3.0 V (fF) |
+|---|---|---|---|---|
+| tt | 121.7 | 115.3 | 111.3 | 98.3 / 94.1 / 92.8 |
+| ss_hot | 124.9 | 118.9 | 116.1 | 101.5 / 96.2 / 95.4 |
+| ff_cold | 117.3 | 110.8 | 108.7 | 93.9 / 90.6 / 89.1 |
+| ss_hot_rbcs | 125.2 | 119.4 | 140.5 | 101.7 / 96.5 / 95.5 |
+| ff_cold_rwcs | 116.9 | 110.4 | 108.7 | 93.6 / 90.3 / 88.9 |
+| sf | 121.8 | 115.4 | 111.2 | 98.3 / 94.1 / 92.8 |
+| fs | 121.6 | 115.2 | 111.4 | 98.4 / 94.1 / 92.8 |
+| limit | 100 | 100 | 100 | |
+
+The row misses at all 21 points. The schematic reads 20 % to 25 % above the hand totals, and 47 % above at ss_hot_rbcs and 3.0 V. Operating points of the same decks at tt, summed part by part on IN, name the differences:
+- The hand sum leaves out the two dummies of pair_nmos_follower (XM9 and XM10, 3.5/2 um), whose bulk is IN. They add 22.4 fF to 23.6 fF, most of the gap.
+- The hand analysis runs the idle follower at its standby share, but the schematic holds it further off, so its bulk sees more of the gate: at 0.3 V the P follower gives 24.8 fF against 17.8 fF, and at 3.0 V the four N fingers give 44.4 fF against 39.3 fF.
+- At ss_hot_rbcs and 3.0 V, GN sits 1.37 V below OUT (against 2.67 V at ss_hot), each N finger gives 29.2 fF against 15.4 fF, and OUT overshoots the step by 38 mV.
+
+The wells in those sums agree with the hand figures within 0.3 fF. The well-junction script's capacitance is compared with a hand sum of area and perimeter from the kit's diode parameters in tests/cases/buffer_cin.tcl: the p-well to isolation junction gives 104.052 fF at 0 V and 69.526 fF at 1.65 V of reverse bias, the isolation to substrate 39.081 fF and 25.022 fF, and the P follower's NWell 23.540 fF and 15.359 fF, ngspice and the hand sum agreeing to about six digits.
+
+### Supply crossings
+
+`make crossings` (outside CI, 2026-12-25) runs the benches nominal on the schematic at the crossings, from a configuration that benches/crossings.tcl writes with the locked rows and the crossings in place of the corners. The slow cold crossing is ss at -40 C with resistors and capacitors wcs at 3.3 V, the fast hot one ff at 125 C with bcs at 3.0 V, and the passives against the transistors are ss at -40 C with bcs and ff at 125 C with wcs, both at 3.3 V.
+
+| crossing | benches | met | missed |
+|---|---|---|---|
+| slow cold | bias startup, buffer slew and ac | bias start-up with both ramps at 3.0 V and 3.3 V (1.15 us and 1.01 us, ratio 1.0000), peaking 2.67 dB, slew_rise 5.39 V/us | bandwidth 3.98 MHz at 0.3 V, slew_fall 3.99 V/us |
+| fast hot, 3.0 V | static, offset, slew | static 18.51 uA, slew_fall 5.42 V/us, OUT - IN 9.9 mV at 0.2 V | slew_rise 0.42 V/us and OUT - IN -146.9 mV at 3.1 V |
+| ss_cold_rbcs | static, offset, slew | static 12.11 uA, nominal offset 13.6 mV, slew_rise 6.26 V/us | slew_fall 4.44 V/us |
+| ff_hot_rwcs | static, offset, slew | static 15.02 uA, nominal offset 9.4 mV, slew 6.01 V/us rising and 5.59 V/us falling | |
+
+The fast hot misses are of the benches' absolute levels: the slew step ends at 3.1 V and the offset sweep at 3.2 V, above the 3.0 V supply, so OUT can't follow there. The misses stay in the pending row `own:crossings:slow_cold_fast_hot`.
 
 ## Hand analysis beside the schematic at tt
 

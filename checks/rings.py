@@ -4,8 +4,10 @@
 # which Magic writes for the bodies of rppd and rhigh). A tap is an Activ
 # shape that holds no gate. A p-tap has pSD over all of it and no NWell under
 # it. An n-tap has no pSD on it and NWell under all of it. A guard ring is a
-# tap shape with a hole, and it is closed when its Metal1 has no cut across
-# its width either. Contacts between the tap and its Metal1 are not checked.
+# tap shape with a hole. It is closed when its Metal1 has no cut across its
+# width either, and it is tied when every part of its tap lies within 6 um,
+# measured along the tap, of a contact (6/0) wholly under Metal1. A ring that
+# is not tied is counted as open.
 #
 # The right ring for a device is decided by the innermost closed ring around
 # it:
@@ -19,6 +21,16 @@
 # A tap with no hole that closes into a ring once gaps of up to 2 um are
 # bridged is reported as an open ring at each gap. A ring broken in two or
 # more places shows only as the devices it leaves unguarded.
+#
+# Left out:
+#   - the net of a ring's Metal1, so a tied ring on Metal1 that reaches no
+#     supply passes;
+#   - contacts on taps with no hole (the n-taps of PMOS islands, device
+#     taps), and on the taps of open rings;
+#   - a bare stretch of up to 12 um between two contacts of a ring, which
+#     the kit allows and the generator never draws;
+#   - the contacts' own rules (size, spacing, Activ and Metal1 enclosure),
+#     which the kit's DRC deck holds.
 
 import os
 import sys
@@ -31,6 +43,7 @@ from gds_input import Unreadable, plural, read_layout  # noqa: E402
 LAYERS = {
     "activ": (1, 0),
     "poly": (5, 0),
+    "cont": (6, 0),
     "metal1": (8, 0),
     "psd": (14, 0),
     "nwell": (31, 0),
@@ -38,6 +51,13 @@ LAYERS = {
     "polyres": (128, 0),
 }
 BRIDGE_UM = 1.0
+
+# We take the kit's reach for tie Activ beyond a contact (LU.d for n-taps,
+# LU.d1 for p-taps, 6 um), which lets a ring go 12 um bare between two
+# contacts, because the generator's 0.33 um between contacts comes from the
+# contact pitch (Cnt.a, Cnt.b) and not from what holds the well.
+TIE_UM = 6.0
+STEP_UM = 0.2  # well under the generator's 1 um least hole, so growth never crosses a ring's hole
 
 
 def merged(layout, cell, key):
@@ -71,6 +91,16 @@ def cuts(pieces, inside, outside):
         if touches(piece, inside) and touches(piece, outside):
             found.append(polygon.bbox().center())
     return found
+
+
+# Part of a tap farther than reach along it from the contacts
+def untied(region, contacts, reach, step):
+    grown = contacts & region
+    left = reach
+    while left > 0 and not grown.is_empty():
+        grown = grown.sized(min(step, left)) & region
+        left -= step
+    return region - grown
 
 
 class Ring:
@@ -122,6 +152,7 @@ def check_cell(layout, cell):
     nwell = merged(layout, cell, "nwell")
     nbulay = merged(layout, cell, "nbulay")
     metal1 = merged(layout, cell, "metal1")
+    contacts = merged(layout, cell, "cont").inside(metal1)
     polyres = merged(layout, cell, "polyres")
 
     gates = activ & poly
@@ -133,6 +164,8 @@ def check_cell(layout, cell):
     # RINGS
     rings = []
     bridge = int(round(BRIDGE_UM / um))
+    reach = int(round(TIE_UM / um))
+    step = int(round(STEP_UM / um))
     frame = cell.bbox().enlarged(bridge * 4, bridge * 4)
     for polygon in taps.each():
         region = single(polygon)
@@ -156,7 +189,18 @@ def check_cell(layout, cell):
         gaps = cuts(region - metal1, ring.inside, outside)
         for point in gaps:
             report("ring %s is open: gap in its Metal1 at %s" % (span(ring.box), place(point)))
-        if not gaps:
+
+        # CONTACTS
+        tied = contacts.interacting(region)
+        if tied.is_empty():
+            report("ring %s is untied: no contact under Metal1 on its tap" % span(ring.box))
+            continue
+        bare = sorted((piece.bbox() for piece in untied(region, tied, reach, step).each()),
+                      key=lambda box: (box.left, box.bottom))
+        for box in bare:
+            report("ring %s is tied only in part: its tap lies more than %.3f um from a contact under Metal1 at %s" % (
+                span(ring.box), TIE_UM, span(box)))
+        if not gaps and not bare:
             rings.append(ring)
 
     # DEVICES

@@ -52,7 +52,7 @@ proc rings_near {line x y} {
 
 test rings_make_cases {
     exec $rings_python [file join $root tests cases rings make_cases.py] $rings_cases 2>@1
-    assert {[llength [glob -directory $rings_cases *.gds]] == 21}
+    assert {[llength [glob -directory $rings_cases *.gds]] == 28}
 }
 
 # CLEAN RINGS
@@ -119,6 +119,46 @@ test rings_double_reversed {
 test rings_isolated_reversed {
     rings_fails isolated_reversed {
         "isolated_reversed: n-tap ring (-1.000 -1.000 11.000 11.000) um is the innermost ring of 1 device in an isolated p-well, which needs a p-tap ring (first at (5.000, 4.500) um)"
+    }
+}
+
+# UNTIED RINGS, ONE GRID STEP EITHER SIDE OF 12 UM BARE
+test rings_no_contacts {
+    rings_fails no_contacts {
+        "no_contacts: ring (-0.600 -0.600 10.600 10.600) um is untied: no contact under Metal1 on its tap"
+        "no_contacts: gate at (5.000, 4.500) um lies in no closed guard ring"
+    }
+}
+
+test rings_contacts_off_metal {
+    rings_fails contacts_off_metal {
+        "contacts_off_metal: ring (-0.600 -0.600 10.600 10.600) um is untied: no contact under Metal1 on its tap"
+        "contacts_off_metal: gate at (5.000, 4.500) um lies in no closed guard ring"
+    }
+}
+
+test rings_contacts_one_side {
+    rings_fails contacts_one_side {
+        "contacts_one_side: ring (-0.600 -0.600 10.600 10.600) um is tied only in part: its tap lies more than 6.000 um from a contact under Metal1 at (-0.600 5.780 10.600 10.600) um"
+        "contacts_one_side: gate at (5.000, 4.500) um lies in no closed guard ring"
+    }
+}
+
+test rings_contact_gap_inside {rings_passes contact_gap_inside}
+
+test rings_contact_gap_past {
+    rings_fails contact_gap_past {
+        "contact_gap_past: ring (-0.600 -0.600 20.600 10.600) um is tied only in part: its tap lies more than 6.000 um from a contact under Metal1 at (10.000 -0.600 10.005 0.000) um"
+        "contact_gap_past: gate at (10.000, 4.500) um lies in no closed guard ring"
+    }
+}
+
+test rings_ntap_contact_gap_inside {rings_passes ntap_contact_gap_inside}
+
+test rings_ntap_contact_gap_past {
+    rings_fails ntap_contact_gap_past {
+        "ntap_contact_gap_past: ring (-1.000 -1.000 21.000 11.000) um is tied only in part: its tap lies more than 6.000 um from a contact under Metal1 at (10.000 -1.000 10.005 0.000) um"
+        "ntap_contact_gap_past: gate at (10.000, 5.500) um lies in no closed guard ring"
     }
 }
 

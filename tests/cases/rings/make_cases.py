@@ -40,18 +40,50 @@ def frame(case, layer, x0, y0, x1, y1, width, cut=None):
 
 
 # Ring as primitives/ring.tcl draws it: tap, contacts, Metal1 and for an n-tap its NWell
-def ring(case, kind, x0, y0, x1, y1, tap_cut=None, metal_cut=None, implant_cut=None, well=True):
+def ring(case, kind, x0, y0, x1, y1, tap_cut=None, metal_cut=None, implant_cut=None, well=True,
+         sides=("bottom", "top", "left", "right"), gap=None, metal_width=None):
     width = 1.0 if kind == "ntap" else 0.6
     frame(case, "activ", x0, y0, x1, y1, width, tap_cut)
-    frame(case, "metal1", x0, y0, x1, y1, width, metal_cut)
+    frame(case, "metal1", x0, y0, x1, y1, metal_width or width, metal_cut)
     if kind == "ptap":
         frame(case, "psd", x0 + 0.03, y0 + 0.03, x1 - 0.03, y1 - 0.03, width + 0.06, implant_cut)
     elif well:
         frame(case, "nwell", x0 + 0.62, y0 + 0.62, x1 - 0.62, y1 - 0.62, width + 1.24)
-    for step in range(int((x1 - x0) / 0.36)):
-        x = x0 + 0.1 + step * 0.36
-        case.rect("cont", x, y0 - width / 2 - 0.08, x + 0.16, y0 - width / 2 + 0.08)
-        case.rect("cont", x, y1 + width / 2 - 0.08, x + 0.16, y1 + width / 2 + 0.08)
+    contacts(case, x0 - width, y0 - width, x1 + width, y1 + width, width, sides, gap)
+
+
+# Contacts centred in each side at the 0.34 um pitch, the rows running corner to corner.
+# A gap (start, length) leaves that stretch of the bottom row bare, with contact edges on both ends.
+def contacts(case, x0, y0, x1, y1, width, sides, gap):
+    cut = 0.16
+    pitch = 0.34
+    inset = (width - cut) / 2
+
+    def run(first, last):
+        places = []
+        while first + cut <= last + 1e-6:
+            places.append(round(first, 3))
+            first += pitch
+        return places
+
+    rows = {"bottom": y0 + inset, "top": y1 - inset - cut}
+    for side, y in rows.items():
+        if side not in sides:
+            continue
+        if side == "bottom" and gap is not None:
+            start, length = gap
+            places = [round(start - cut - step * pitch, 3)
+                      for step in range(int((start - x0 - inset) / pitch + 1e-6))]
+            places += run(start + length, x1 - inset)
+        else:
+            places = run(x0 + inset, x1 - inset)
+        for x in places:
+            case.rect("cont", x, y, x + cut, y + cut)
+    columns = {"left": x0 + inset, "right": x1 - inset - cut}
+    for side, x in columns.items():
+        if side in sides:
+            for y in run(y0 + inset + pitch, y1 - inset - cut - 0.18):
+                case.rect("cont", x, y, x + cut, y + cut)
 
 
 # One gate: active strip, poly across it; a PMOS gets pSD and its own NWell with an n-tap
@@ -170,6 +202,36 @@ def cases():
 
     case = new("no_device")
     ring(case, "ptap", 0, 0, 10, 10)
+
+    # Deliberate test bugs: rings untied in whole or in part. The kit lets 6 um of tap
+    # run beyond a contact, so the bare stretches lie one grid step inside and past 12 um.
+    case = new("no_contacts")
+    ring(case, "ptap", 0, 0, 10, 10, sides=())
+    device(case, "nmos", 4, 4)
+
+    case = new("contacts_off_metal")
+    ring(case, "ptap", 0, 0, 10, 10, metal_width=0.2)
+    device(case, "nmos", 4, 4)
+
+    case = new("contacts_one_side")
+    ring(case, "ptap", 0, 0, 10, 10, sides=("bottom",))
+    device(case, "nmos", 4, 4)
+
+    case = new("contact_gap_inside")
+    ring(case, "ptap", 0, 0, 20, 10, gap=(4.0, 12.0))
+    device(case, "nmos", 9, 4)
+
+    case = new("contact_gap_past")
+    ring(case, "ptap", 0, 0, 20, 10, gap=(4.0, 12.005))
+    device(case, "nmos", 9, 4)
+
+    case = new("ntap_contact_gap_inside")
+    ring(case, "ntap", 0, 0, 20, 10, gap=(4.0, 12.0))
+    device(case, "pmos", 9, 5)
+
+    case = new("ntap_contact_gap_past")
+    ring(case, "ntap", 0, 0, 20, 10, gap=(4.0, 12.005))
+    device(case, "pmos", 9, 5)
 
     return made
 

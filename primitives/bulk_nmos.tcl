@@ -48,9 +48,6 @@ proc achlay::bulk_nmos_letter_nets {params key letters fallback} {
         if {$letter ni $letters} {
             error "$key: $letter is not a device of the pattern"
         }
-        if {$net eq ""} {
-            error "$key: $letter has an empty net"
-        }
     }
     set nets [dict create]
     foreach letter $letters {
@@ -66,6 +63,7 @@ proc achlay::bulk_nmos_letter_nets {params key letters fallback} {
 }
 
 proc achlay::bulk_nmos_check {params} {
+    check_keys bulk_nmos $params [bulk_nmos_defaults] {source gate ring_net} {drains wells isolations}
     variable bulk_geometry
     require $params {w l fingers pattern source gate drains wells isolations ring ring_net}
 

@@ -101,3 +101,46 @@ proc achlay::positive_integer {params key} {
     }
     return $value
 }
+
+# Every key must be the generator's own and every net must be named, so that
+# a misspelt key fails here rather than drawing its default. maps hold letter
+# and net pairs, lists hold nets; a ring's net may be empty where there is no
+# ring.
+proc achlay::check_keys {generator params defaults nets {maps {}} {lists {}}} {
+    if {[llength $params] % 2} {
+        error "$generator: the parameters are not key and value pairs"
+    }
+    foreach key [dict keys $params] {
+        if {![dict exists $defaults $key]} {
+            error "$key: not a parameter of $generator"
+        }
+    }
+    foreach key $nets {
+        if {$key eq "ring_net" && [dict exists $params ring] && [dict get $params ring] eq "none"} {
+            continue
+        }
+        if {[dict exists $params $key] && [string trim [dict get $params $key]] eq ""} {
+            error "$key: the net name is empty"
+        }
+    }
+    foreach key $maps {
+        if {![dict exists $params $key] || [llength [dict get $params $key]] % 2} {
+            continue
+        }
+        dict for {letter net} [dict get $params $key] {
+            if {[string trim $net] eq ""} {
+                error "$key: the net of $letter is empty"
+            }
+        }
+    }
+    foreach key $lists {
+        if {![dict exists $params $key]} {
+            continue
+        }
+        foreach net [dict get $params $key] {
+            if {[string trim $net] eq ""} {
+                error "$key: a net name is empty"
+            }
+        }
+    }
+}

@@ -77,6 +77,7 @@ proc achlay::mirror_array_cascode {params} {
 # CHECK
 
 proc achlay::mirror_array_check {params} {
+    check_keys mirror_array $params [mirror_array_defaults] {input source cascode_gate ring_net} {legs}
     require $params {device w l fingers pattern cascode_w cascode_l cascode_pattern legs input source cascode_gate ring ring_net}
 
     set device [dict get $params device]
@@ -98,11 +99,6 @@ proc achlay::mirror_array_check {params} {
     set source [dict get $params source]
     set cascode_gate [dict get $params cascode_gate]
     set input [dict get $params input]
-    foreach key {source cascode_gate input ring_net} {
-        if {[dict get $params $key] eq ""} {
-            error "$key: no net given"
-        }
-    }
     if {$source eq $cascode_gate} {
         error "cascode_gate: $cascode_gate is also the source"
     }

@@ -223,6 +223,7 @@ proc achlay::mos_array_plan {params} {
 # CHECK
 
 proc achlay::mos_array_check {params} {
+    check_keys mos_array $params [mos_array_defaults] {source gate ring_net} {drains wells}
     variable mos_limits
     require $params {device w l fingers stack multiplier pattern source gate drains wells ring ring_net}
 

@@ -21,6 +21,7 @@ proc achlay::moscap_defaults {} {
 # CHECK
 
 proc achlay::moscap_check {params} {
+    check_keys moscap $params [moscap_defaults] {gate bulk ring_net}
     variable mos_limits
     require $params {device w l fingers rows gate bulk ring ring_net}
 
@@ -54,11 +55,6 @@ proc achlay::moscap_check {params} {
         error "rows: $fingers fingers do not split evenly into $rows rows"
     }
 
-    foreach key {gate bulk ring_net} {
-        if {[string trim [dict get $params $key]] eq ""} {
-            error "$key: empty net name"
-        }
-    }
     set gate [dict get $params gate]
     set bulk [dict get $params bulk]
     set ring_net [dict get $params ring_net]

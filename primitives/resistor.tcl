@@ -38,6 +38,7 @@ proc achlay::resistor_defaults {} {
 
 # Returns the body length of one segment in um.
 proc achlay::resistor_check {params} {
+    check_keys resistor $params [resistor_defaults] {} {} {ends}
     variable resistor_kinds
     require $params {kind width squares segments dummies dummy_tie ends ring ring_net origin}
 
@@ -79,7 +80,7 @@ proc achlay::resistor_check {params} {
     }
 
     set ends [dict get $params ends]
-    if {[llength $ends] != 2 || [lindex $ends 0] eq "" || [lindex $ends 1] eq ""} {
+    if {[llength $ends] != 2} {
         error "ends: '$ends' is not two net names"
     }
     if {[lindex $ends 0] eq [lindex $ends 1]} {

@@ -12,6 +12,7 @@ proc achlay::guard_ring_defaults {} {
 }
 
 proc achlay::guard_ring_check {params} {
+    check_keys guard_ring $params [guard_ring_defaults] {net}
     require $params {type net box width}
     set type [dict get $params type]
     if {$type ni {ptap ntap}} {

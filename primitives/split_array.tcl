@@ -93,6 +93,7 @@ proc achlay::split_array_plan {params} {
 # CHECK
 
 proc achlay::split_array_check {params} {
+    check_keys split_array $params [split_array_defaults] {gate ring_net} {drains sources}
     variable mos_limits
     require $params {w l pattern gate drains sources ring ring_net}
     set limits [dict get $mos_limits hv_nmos]

@@ -22,6 +22,7 @@ proc achlay::stack_defaults {} {
 # CHECK
 
 proc achlay::stack_check {params} {
+    check_keys stack $params [stack_defaults] {source drain gate ring_net}
     variable mos_limits
     require $params {device w l stack rows source drain gate well ring ring_net}
     set device [dict get $params device]
@@ -42,11 +43,6 @@ proc achlay::stack_check {params} {
     set rows [positive_integer $params rows]
     if {$stack % $rows} {
         error "rows: $stack gates do not split evenly into $rows rows"
-    }
-    foreach key {source drain gate} {
-        if {[dict get $params $key] eq ""} {
-            error "$key: no net given"
-        }
     }
     if {[dict get $params source] eq [dict get $params drain]} {
         error "drain: the drain is the source [dict get $params source]"

@@ -36,7 +36,7 @@ bulk_case bulk_drain_missing {pattern "ABBA" drains {A DA} wells {} isolations {
 # BULK NMOS: P-WELLS
 bulk_case bulk_wells_garbled {wells {A}} "wells: 'A' is not a list of letters and nets"
 bulk_case bulk_wells_stranger {wells {A IN C OUT}} "wells: C is not a device of the pattern"
-bulk_case bulk_wells_empty {wells {A ""}} "wells: A has an empty net"
+bulk_case bulk_wells_empty {wells {A ""}} "wells: the net of A is empty"
 bulk_case bulk_well_on_gate {wells {A G}} "wells: the p-well of A is on the gate net G"
 bulk_case bulk_wells_mixed {pattern "DABBAD" drains {A DA B DB} wells {A IN B OUT} isolations {A ISO B ISO}} "wells: \"DABBAD\" mixes IN and OUT on one diffusion"
 bulk_case bulk_well_on_source {wells {}} ok
@@ -57,3 +57,8 @@ bulk_case bulk_isolation_on_ntap {ring ntap ring_net VDD isolations {A VDD}} ok
 # BULK NMOS: GUARD RING
 bulk_case bulk_ring_ntap {ring ntap} ok
 bulk_case bulk_ring_none {ring none} "ring: 'none' is not ptap or ntap"
+
+# Misspelt keys and empty nets
+bulk_case bulk_key_misspelt {isolation {A ISO}} "isolation: not a parameter of bulk_nmos"
+bulk_case bulk_isolation_empty {isolations {A ""}} "isolations: the net of A is empty"
+bulk_case bulk_gate_empty {gate ""} "gate: the net name is empty"

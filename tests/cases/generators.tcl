@@ -57,3 +57,17 @@ case ring_box_small ring {box {0 0 0.9 10}} "box: the inner box must be at least
 case ring_ntap_narrow ring {type ntap width 0.995} "width: a ntap ring needs at least 1.0 um"
 case ring_ntap_least ring {type ntap width 1.0} ok
 case ring_ptap_narrow ring {width 0.595} "width: a ptap ring needs at least 0.6 um"
+
+# MISSPELT KEYS AND EMPTY NETS
+case mos_key_misspelt mos {fingrs 4} "fingrs: not a parameter of mos_array"
+case mos_gate_empty mos {gate ""} "gate: the net name is empty"
+case mos_source_blank mos {source " "} "source: the net name is empty"
+case mos_drain_empty mos {drains {A ""}} "drains: the net of A is empty"
+case mos_well_empty mos {device hv_pmos wells {A ""}} "wells: the net of A is empty"
+case mos_ring_net_empty mos {ring_net ""} "ring_net: the net name is empty"
+test mos_odd_list {
+    fails "mos_array: the parameters are not key and value pairs" {achlay::mos_array_check [list {*}[achlay::mos_array_defaults] w]}
+}
+case ring_key_misspelt ring {widht 1.0} "widht: not a parameter of guard_ring"
+case ring_net_empty ring {net ""} "net: the net name is empty"
+case mos_no_ring_no_net mos {ring none ring_net ""} ok

@@ -77,10 +77,15 @@ mirror_case mirror_leg_on_cascode_gate {legs {A IN B VC C VC E VC}} "legs: the l
 mirror_case mirror_leg_own_name {legs {A IN B mid_IN C mid_IN E mid_IN}} "legs: mid_IN is the generator's own name"
 mirror_case mirror_input_unknown {input REF} "input: REF is not one of the legs (IN, OUT)"
 mirror_case mirror_cascode_gate_on_source {cascode_gate VDD} "cascode_gate: VDD is also the source"
-mirror_case mirror_source_empty {source ""} "source: no net given"
+mirror_case mirror_source_empty {source ""} "source: the net name is empty"
 mirror_case mirror_key_missing {-unset cascode_gate} "cascode_gate: missing"
 
 # RING
 mirror_case mirror_ring_unknown {ring nwell} "ring: 'nwell' is not ptap, ntap or none"
 mirror_case mirror_ring_ntap_nmos {device hv_nmos source VSS ring ntap ring_net VSS} "ring: an ntap ring would put its NWell over the hv_nmos rows"
 mirror_case mirror_ring_ntap_off_source {ring_net VSS} "ring_net: an ntap ring shares the NWell of the hv_pmos rows"
+
+# Misspelt keys and empty nets
+mirror_case mirror_key_misspelt {cascode_gat VC} "cascode_gat: not a parameter of mirror_array"
+mirror_case mirror_input_empty {input ""} "input: the net name is empty"
+mirror_case mirror_leg_empty {legs {A IN B "" C OUT E OUT}} "legs: the net of B is empty"

@@ -54,9 +54,9 @@ moscap_case moscap_rows_uneven {fingers 6 rows 4} "rows: 6 fingers do not split 
 moscap_case moscap_rows_more_than_fingers {fingers 2 rows 4} "rows: 2 fingers do not split evenly into 4 rows"
 
 # NETS AND RING
-moscap_case moscap_gate_empty {gate ""} "gate: empty net name"
-moscap_case moscap_bulk_empty {bulk " "} "bulk: empty net name"
-moscap_case moscap_ring_net_empty {ring_net ""} "ring_net: empty net name"
+moscap_case moscap_gate_empty {gate ""} "gate: the net name is empty"
+moscap_case moscap_bulk_empty {bulk " "} "bulk: the net name is empty"
+moscap_case moscap_ring_net_empty {ring_net ""} "ring_net: the net name is empty"
 moscap_case moscap_bulk_on_gate {bulk G} "bulk: G is also the gate net"
 moscap_case moscap_ring_on_gate {ring_net G} "ring_net: the ring would tie the gate net G"
 moscap_case moscap_ring_unknown {ring nwell} "ring: 'nwell' is not ptap or ntap"
@@ -73,3 +73,6 @@ test moscap_array_pattern {
     assert {[dict get $array drains] eq "A W_drains"}
     assert {[dict get $array ring] eq "none"}
 }
+
+# Misspelt keys and empty nets
+moscap_case moscap_key_misspelt {row 2} "row: not a parameter of moscap"

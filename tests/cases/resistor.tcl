@@ -52,7 +52,7 @@ resistor_case resistor_bare {ring none dummies 0} ok
 # RESISTOR: NETS, RING AND PLACE
 resistor_case resistor_ends_one {ends {A}} "ends: 'A' is not two net names"
 resistor_case resistor_ends_three {ends {A B C}} "ends: 'A B C' is not two net names"
-resistor_case resistor_ends_empty {ends {A {}}} "ends: 'A {}' is not two net names"
+resistor_case resistor_ends_empty {ends {A {}}} "ends: a net name is empty"
 resistor_case resistor_ends_same {ends {A A}} "ends: both ends are on A"
 resistor_case resistor_ring_ntap {ring ntap ring_net VDD} ok
 resistor_case resistor_ring_unknown {ring nwell} "ring: 'nwell' is not ptap, ntap or none"
@@ -196,3 +196,6 @@ test layers_rppd_no_nsd {
     assert {$code == 0} "exit $code: $output"
     assert {[resistor_layer_area $file 7 0] == 0} "nSD over rppd"
 }
+
+# Misspelt keys and empty nets
+resistor_case resistor_key_misspelt {sqares 50} "sqares: not a parameter of resistor"

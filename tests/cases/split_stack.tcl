@@ -43,8 +43,14 @@ stack_bad stack_w_off_grid {w 1.002} "w: 1.002 um is off the 0.005 um grid"
 stack_bad stack_device {device nokit_nmos} "device: 'nokit_nmos' is not hv_nmos or hv_pmos"
 stack_ok  stack_rows_divide {stack 8 rows 4}
 stack_bad stack_rows_not_divide {stack 8 rows 3} "rows: 8 gates do not split evenly into 3 rows"
-stack_bad stack_no_gate {gate ""} "gate: no net given"
+stack_bad stack_no_gate {gate ""} "gate: the net name is empty"
 stack_bad stack_drain_on_source {drain S} "drain: the drain is the source S"
 stack_bad stack_nmos_well {device hv_nmos well W} "well: hv_nmos sits in the substrate"
 stack_bad stack_ring_type {ring dtap} "ring: 'dtap' is not ptap, ntap or none"
 stack_bad stack_nmos_ntap {device hv_nmos ring ntap} "ring: an ntap ring would put its NWell over the hv_nmos rows"
+
+# Misspelt keys and empty nets
+split_bad split_key_misspelt {source {A SA}} "source: not a parameter of split_array"
+split_bad split_source_empty {sources {A "" B SB}} "sources: the net of A is empty"
+stack_bad stack_key_misspelt {stacks 2} "stacks: not a parameter of stack"
+stack_bad stack_drain_empty {drain ""} "drain: the net name is empty"

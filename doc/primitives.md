@@ -1,6 +1,6 @@
 # Primitives and the central matched pairs
 
-Every device of the buffer and bias is drawn by our own Magic Tcl generators in `primitives/`. They follow the shape of Magic's device scripts for this kit: one namespace (`achlay`), a defaults proc returning a parameter dict, a check proc that stops with a message naming the bad parameter, and a draw proc. A cell is a short script in `cells/NAME/layout.tcl` that merges its parameters into the defaults and draws. `make gds` runs it through `primitives/make_cell.tcl` and writes `build/gds`, `build/mag` and `build/lef`.
+Every device of the buffer and bias is drawn by our own Magic Tcl generators in `primitives/`. They follow the shape of Magic's device scripts for this kit: one namespace (`achlay`), a defaults proc returning a parameter dict, a check proc that stops with a message naming the bad parameter, and a draw proc. Every check proc first rejects a key that is not in its defaults (a misspelt key would otherwise draw the default) and an empty net name, through `achlay::check_keys` in primitives/draw.tcl; a ring's net may be empty only where there is no ring. A cell is a short script in `cells/NAME/layout.tcl` that merges its parameters into the defaults and draws. `make gds` runs it through `primitives/make_cell.tcl` and writes `build/gds`, `build/mag` and `build/lef`.
 
 ## MOS array
 
@@ -141,7 +141,7 @@ The split array (`split_array_defaults`, `split_array_check`, `split_array_draw`
 
 ## Our checks
 
-- `make check-rings` (`checks/rings.py`, KLayout Python) reads each built GDS and reports every gate or poly resistor outside a closed guard ring, every open ring (a gap in its tap or its Metal1), and every ring of the wrong tap type, each with its cell and place in um. A device outside NWell needs a p-tap as its innermost ring; a PMOS in its NWell takes either type. The fault guard_ring_removed (tests/faults/guard_ring_removed.patch) takes the ring off pair_nmos_sink and must make it fail.
+- `make check-rings` (`checks/rings.py`, KLayout Python) reads each built GDS and reports every gate or poly resistor outside a closed guard ring, every open ring (a gap in its tap or its Metal1), every untied ring (no contact under Metal1 on its tap, or a part of the tap more than 6 um along it from one, after LU.d and LU.d1), and every ring of the wrong tap type, each with its cell and place in um. It does not follow a ring's Metal1 to its supply net. A device outside NWell needs a p-tap as its innermost ring; a PMOS in its NWell takes either type. The fault guard_ring_removed (tests/faults/guard_ring_removed.patch) takes the ring off pair_nmos_sink and must make it fail.
 - `make check-centroid` (`checks/centroid.tcl`, Magic Tcl) extracts each cell of `checks/matched.tcl` from its GDS and groups the fingers by drain net, leaving out dummies (gate on VDD, VSS or its own source). Every device's gate-area centroid must be within 5 nm (one grid step) of the first device's, and its fingers must split evenly between source-left and source-right. In mirror_cascode only the cascode row is compared (pending own:checks:centroid_mirror_units).
 - `make klvs` (`checks/klvs.sh`) runs the kit's KLayout LVS deck (`run_lvs.py`, strict ports) on each cell's GDS against an xschem netlist written with `lvs_netlist 1` (`cells/klvs_netlist.sh`) and fails if any cell does not match. It compares resistor chains segment by segment (`--no_series_res`), because the deck makes every labelled net of a top cell a pin and merges no series resistors across one. The deck drops a net that reaches no device terminal, so the VSS of a cell whose VSS is only its ring, and the isolation ports of pair_nmos_follower, are not compared; the script names them after its verdict.
 

@@ -190,3 +190,55 @@ test klvs_segments_one_by_one {
     assert {$code == 1} "exit $code: $output"
     assert {[string match "klvs: res_bias: no match: *" [lindex [split $output \n] end]]} $output
 }
+
+# ISOLATION
+# The kit's deck ties an isolbox's I terminal to nBuLay alone, which no tap,
+# contact or label reaches, so each tub of pair_nmos_follower extracts as a net
+# of its own without a name and ISO and ISOR can't be compared (row
+# own:checks:isolation_lvs of signoff/pending). The case fails once the deck
+# names the tubs.
+test klvs_isolbox_tub_unnamed {
+    set marked [file join $klvs_dir isolbox_marked.gds]
+    set count [exec [klvs_python] [file join $root tests fixtures klvs mark_isolbox.py] \
+        [klvs_built_gds pair_nmos_follower] $marked]
+    assert {$count == 3} "marked $count isolations, not 3"
+
+    # extraction, against the schematic without isolbox
+    set plain [klvs_netlist pair_nmos_follower [file join $klvs_dir isolbox_plain.cdl]]
+    set run [file join $klvs_dir isolbox_plain]
+    lassign [klvs_exec [file join $root checks klvs.sh] -gds $marked -netlist $plain -run $run pair_nmos_follower] code output
+    assert {$code == 1} "exit $code against a schematic without isolbox: $output"
+    set handle [open [file join $run isolbox_marked_extracted.cir]]
+    set extracted [string map {"\n+" " "} [read $handle]]
+    close $handle
+    set cards {}
+    set tubs {}
+    foreach {line well tub substrate area perimeter} \
+        [regexp -all -inline -line {^D\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+isolbox\s+a=(\S+)\s+p=(\S+)} $extracted] {
+        assert {$well in {IN OUT} && $substrate eq "VSS"} "isolbox on $well and $substrate: $line"
+        assert {[regexp {^\\?\$\d+$} $tub]} "the deck names a tub $tub: $line"
+        lappend tubs $tub
+        set isolation [expr {$well eq "IN" ? "ISO" : "ISOR"}]
+        lappend cards "D[expr {[llength $cards] + 1}] $well $isolation VSS isolbox a=$area p=$perimeter"
+    }
+    assert {[llength $cards] == 3} "[llength $cards] isolbox devices extracted, not 3"
+    assert {[llength [lsort -unique $tubs]] == 3} "tubs $tubs"
+
+    # The schematic's isolboxes on ISO and ISOR, sized as extracted, still
+    # don't match, because the replica's two tubs are two nets.
+    set handle [open $plain]
+    set text [read $handle]
+    close $handle
+    set count [regsub -line {^\.ends} $text "[join $cards \n]\n.ends" text]
+    assert {$count == 1} "no .ends line in $plain"
+    set wired [file join $klvs_dir isolbox_wired.cdl]
+    set handle [open $wired w]
+    puts $handle "* Isolbox cards on ISO and ISOR, sized as the deck extracted them, to check that the deck can't compare them."
+    puts -nonewline $handle $text
+    close $handle
+    lassign [klvs_exec [file join $root checks klvs.sh] -gds $marked -netlist $wired \
+        -run [file join $klvs_dir isolbox_wired] pair_nmos_follower] code output
+    assert {$code == 1} "exit $code against the wired isolboxes: $output"
+    assert {[string match {*klvs: pair_nmos_follower: no match: *Net $* is not matching any net from reference netlist*} $output]} $output
+    assert {[string first "Net IN is not matching" $output] < 0} "the follower's isolbox is not matched: $output"
+}

@@ -28,7 +28,7 @@ proc bias_block {name generator params} {
     achlay::reset_extent
     set pins [achlay::${generator}_draw $params]
     bias_labels $pins
-    dict set blocks $name [dict create cell $cell pins $pins extent $achlay::extent]
+    dict set blocks $name [dict create cell $cell pins $pins extent $achlay::extent params $params]
 }
 
 # CORE NMOS
@@ -367,3 +367,37 @@ foreach net {VDD VSS IREF1 IREF2 IREF3 IREF4 VSW} {
     set use [expr {$net eq "VDD" ? "power" : ($net eq "VSS" ? "ground" : "signal")}]
     achlay::pin $net m5 [expr {$left - 0.25}] [expr {$yt - 0.15}] [expr {$right + 0.25}] [expr {$yt + 0.15}] $use
 }
+
+# MATCHED SETS
+# checks/centroid.tcl reads each set from a property of the cell: the gate
+# its devices share and the drain and source of each device, in the nets of
+# the top cell.
+proc bias_net {net} {
+    global alias
+    return [achlay::getdef $alias $net $net]
+}
+
+proc bias_split_set {name} {
+    global blocks
+    set params [dict get $blocks $name params]
+    set devices {}
+    foreach letter [lsort -unique [split [string map {D "" " " "" / ""} [dict get $params pattern]] ""]] {
+        dict set devices [bias_net [dict get $params drains $letter]] [bias_net [dict get $params sources $letter]]
+    }
+    return [list gate [bias_net [dict get $params gate]] devices $devices]
+}
+
+foreach name {core_nmos core_cascode cascode_bias} {
+    property matched_$name [bias_split_set $name]
+}
+
+set mirror [dict get $blocks pmos_mirror params]
+set units {}
+set cascodes {}
+foreach leg [achlay::mirror_array_legs $mirror] {
+    set mid [achlay::mirror_array_mid $leg]
+    dict set units $mid [bias_net [dict get $mirror source]]
+    dict set cascodes [bias_net $leg] $mid
+}
+property matched_mirror_units [list gate [bias_net [dict get $mirror input]] devices $units]
+property matched_mirror_cascodes [list gate [bias_net [dict get $mirror cascode_gate]] devices $cascodes]

@@ -22,3 +22,16 @@ set mirror [dict merge [achlay::mirror_array_defaults] {
 foreach pin [achlay::mirror_array_draw $mirror] {
     achlay::pin {*}$pin
 }
+
+# MATCHED SETS
+# checks/centroid.tcl reads each set from a property of the cell: the gate
+# its devices share and the drain and source of each device.
+set units {}
+set cascodes {}
+foreach leg [achlay::mirror_array_legs $mirror] {
+    set mid [achlay::mirror_array_mid $leg]
+    dict set units $mid [dict get $mirror source]
+    dict set cascodes $leg $mid
+}
+property matched_units [list gate [dict get $mirror input] devices $units]
+property matched_cascodes [list gate [dict get $mirror cascode_gate] devices $cascodes]

@@ -37,8 +37,8 @@ proc centroid_check {cells {matched ""}} {
         set matched [file join $centroid_inputs matched.tcl]
     }
     return [centroid_magic [file join $root checks centroid.tcl] [list \
-        CENTROID_CELLS $cells CENTROID_MATCHED $matched \
-        CENTROID_GDS $centroid_out CENTROID_WORK [file join $centroid_out work]]]
+        CENTROID_CELLS $cells CENTROID_MATCHED $matched CENTROID_GDS $centroid_out \
+        CENTROID_MAG $centroid_out CENTROID_WORK [file join $centroid_out work]]]
 }
 
 proc centroid_expect {result code lines} {
@@ -197,6 +197,184 @@ test centroid_no_matched_file {
     }
 }
 
+# MARKED SETS
+# The marked layout carries its sets in properties: units (mid_IN, mid_OUT on
+# gate IN), cascodes (IN, OUT on gate VC, their sources mid_IN and mid_OUT)
+# and, in its subcell, core (NA, diode-connected, and D2 on gate NA). Its
+# mirror rows are drawn as the clean layout's, so they have its island boxes.
+# The core's top island box reaches down over A's source bus, so that a
+# mirrored island stays on it.
+set centroid_island_core_a {{0 3.71 4.6 7.72} 5.46}
+set centroid_island_core_b {{0 -0.48 4.6 2.76} 0.5}
+set centroid_marked_plants {
+    centroid_marked_right_a_20 move a {right 20} centroid_marked
+    centroid_marked_right_a_15 move a {right 15} centroid_marked
+    centroid_marked_right_b_20 move b {right 20} centroid_marked
+    centroid_marked_flip_a flip a {} centroid_marked
+    centroid_marked_core_up_a_20 move core_a {up 20} centroid_marked_core
+    centroid_marked_core_up_b_20 move core_b {up 20} centroid_marked_core
+    centroid_marked_core_flip_a flip core_a {} centroid_marked_core
+}
+# The last two keep their sets as drawn; their .mag is taken away or cut below.
+set centroid_marked_properties {
+    centroid_marked_unmarked matched_core ""
+    centroid_marked_garbled matched_units "gate IN devices {mid_IN VSS}"
+    centroid_marked_absent matched_core "gate NA devices {NA SA DX SB}"
+    centroid_marked_wrong_source matched_core "gate NA devices {NA VSS D2 SB}"
+    centroid_marked_extra matched_spare "gate VC devices {IN mid_IN OUT mid_OUT}"
+    centroid_marked_nomag matched_units "gate IN devices {mid_IN VSS mid_OUT VSS}"
+    centroid_marked_cutmag matched_units "gate IN devices {mid_IN VSS mid_OUT VSS}"
+}
+
+test centroid_marked_layouts {
+    set result [centroid_magic [file join $centroid_inputs draw_marked.tcl] [list PLANT_OUT $centroid_out]]
+    assert {[lindex $result 0] == 0} "draw_marked.tcl: [lindex $result 1]"
+    set clean [file join $centroid_out centroid_marked.mag]
+    foreach {cell script island step edit} $centroid_marked_plants {
+        lassign [set centroid_island_$island] box gate_y
+        set result [centroid_magic [file join $centroid_inputs $script.tcl] [list PLANT_OUT $centroid_out \
+            PLANT_SOURCE $clean PLANT_TOP centroid_marked PLANT_EDIT $edit PLANT_CELL $cell \
+            PLANT_BOX $box PLANT_GATE_Y $gate_y PLANT_STEP $step]]
+        assert {[lindex $result 0] == 0} "$script.tcl for $cell: [lindex $result 1]"
+    }
+    foreach {cell property value} $centroid_marked_properties {
+        set result [centroid_magic [file join $centroid_inputs mark.tcl] [list PLANT_OUT $centroid_out \
+            PLANT_SOURCE $clean PLANT_TOP centroid_marked PLANT_CELL $cell \
+            PLANT_PROPERTY $property PLANT_VALUE $value]]
+        assert {[lindex $result 0] == 0} "mark.tcl for $cell: [lindex $result 1]"
+    }
+
+    # no .mag beside the GDS, and a .mag cut before its end
+    file delete [file join $centroid_out centroid_marked_nomag.mag]
+    set path [file join $centroid_out centroid_marked_cutmag.mag]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle [string range $text 0 [expr {[string first "<< end >>" $text] - 1}]]
+    close $handle
+}
+
+test centroid_marked_clean {
+    centroid_expect [centroid_check centroid_marked] 0 {
+        "centroid_marked units mid_IN: 4 fingers, 2 with the source on the left and 2 on the right"
+        "centroid_marked units mid_OUT: 4 fingers, 2 with the source on the left and 2 on the right, centroid off mid_IN by 0.00 nm in x and 0.00 nm in y"
+        "centroid_marked cascodes IN: 4 fingers, 2 with the source on the left and 2 on the right"
+        "centroid_marked cascodes OUT: 4 fingers, 2 with the source on the left and 2 on the right, centroid off IN by 0.00 nm in x and 0.00 nm in y"
+        "centroid_marked core NA: 4 fingers, 2 with the source on the left and 2 on the right"
+        "centroid_marked core D2: 4 fingers, 2 with the source on the left and 2 on the right, centroid off NA by 0.00 nm in x and 0.00 nm in y"
+        "centroid_marked: pass"
+    }
+}
+
+# A moved or mirrored unit must not touch the cascodes, which share its drain node.
+test centroid_marked_unit_inside {
+    centroid_expect [centroid_check centroid_marked_right_a_15] 0 {
+        "units mid_OUT: 4 fingers, 2 with the source on the left and 2 on the right, centroid off mid_IN by -3.75 nm in x and 0.00 nm in y"
+        "centroid_marked_right_a_15: pass"
+    }
+}
+
+test centroid_marked_unit_off_reference {
+    centroid_expect [centroid_check centroid_marked_right_a_20] 1 {
+        "finding: centroid_marked_right_a_20 units mid_OUT: centroid off mid_IN by -5.00 nm in x and 0.00 nm in y"
+        "cascodes OUT: 4 fingers, 2 with the source on the left and 2 on the right, centroid off IN by 0.00 nm in x and 0.00 nm in y"
+        "centroid_marked_right_a_20: 1 findings"
+    }
+}
+
+test centroid_marked_unit_off_partner {
+    centroid_expect [centroid_check centroid_marked_right_b_20] 1 {
+        "finding: centroid_marked_right_b_20 units mid_OUT: centroid off mid_IN by 5.00 nm in x and 0.00 nm in y"
+        "centroid_marked_right_b_20: 1 findings"
+    }
+}
+
+test centroid_marked_unit_flipped {
+    centroid_expect [centroid_check centroid_marked_flip_a] 1 {
+        "finding: centroid_marked_flip_a units mid_IN: the source is on the left in 1 and on the right in 3 of 4 fingers"
+        "cascodes IN: 4 fingers, 2 with the source on the left and 2 on the right"
+        "centroid_marked_flip_a: 1 findings"
+    }
+}
+
+# The diode-connected NA counts as a device, not as a dummy.
+test centroid_marked_diode_off {
+    centroid_expect [centroid_check centroid_marked_core_up_a_20] 1 {
+        "finding: centroid_marked_core_up_a_20 core D2: centroid off NA by 0.00 nm in x and -5.00 nm in y"
+        "centroid_marked_core_up_a_20: 1 findings"
+    }
+}
+
+test centroid_marked_core_partner_off {
+    centroid_expect [centroid_check centroid_marked_core_up_b_20] 1 {
+        "finding: centroid_marked_core_up_b_20 core D2: centroid off NA by 0.00 nm in x and 5.00 nm in y"
+        "centroid_marked_core_up_b_20: 1 findings"
+    }
+}
+
+test centroid_marked_diode_flipped {
+    lassign [centroid_check centroid_marked_core_flip_a] code output
+    assert {[regexp {finding: centroid_marked_core_flip_a core NA: the source is on the left in (1 and on the right in 3|3 and on the right in 1) of 4 fingers} $output]} $output
+    assert {[string first "centroid_marked_core_flip_a: 1 findings" $output] >= 0} $output
+    assert {$code == 1} "exit code $code:\n$output"
+}
+
+# MARKERS THAT MUST FAIL
+test centroid_marked_missing_set {
+    centroid_expect [centroid_check centroid_marked_unmarked] 1 {
+        "finding: centroid_marked_unmarked core: the cell carries no property matched_core"
+        "centroid_marked_unmarked units mid_OUT: 4 fingers"
+        "centroid_marked_unmarked: 1 findings"
+    }
+}
+
+test centroid_marked_garbled_set {
+    centroid_expect [centroid_check centroid_marked_garbled] 1 {
+        "finding: centroid_marked_garbled units: the property matched_units is garbled: a set needs two devices or more"
+    }
+}
+
+test centroid_marked_absent_net {
+    centroid_expect [centroid_check centroid_marked_absent] 1 {
+        "finding: centroid_marked_absent core: cannot be checked: no node is named DX"
+    }
+}
+
+test centroid_marked_wrong_source {
+    lassign [centroid_check centroid_marked_wrong_source] code output
+    assert {[regexp -all {finding: centroid_marked_wrong_source core: the finger at [-0-9.]+ [-0-9.]+ um on the gate NA joins } $output] == 4} $output
+    assert {[string first "finding: centroid_marked_wrong_source core NA: no finger of the set drains into it" $output] >= 0} $output
+    assert {$code == 1} "exit code $code:\n$output"
+}
+
+test centroid_marked_unlisted_set {
+    centroid_expect [centroid_check centroid_marked_extra] 1 {
+        "finding: centroid_marked_extra carries the matched set spare, which the list of matched sets does not name"
+        "centroid_marked_extra: 1 findings"
+    }
+}
+
+test centroid_marked_no_mag {
+    centroid_expect [centroid_check centroid_marked_nomag] 1 {
+        "finding: centroid_marked_nomag cannot be checked: no Magic view at"
+    }
+}
+
+test centroid_marked_cut_mag {
+    centroid_expect [centroid_check centroid_marked_cutmag] 1 {
+        "finding: centroid_marked_cutmag cannot be checked:"
+        "centroid_marked_cutmag.mag is cut short"
+    }
+}
+
+test centroid_marked_no_set_named {
+    centroid_expect [centroid_check centroid_marked [file join $centroid_inputs marked_none.tcl]] 2 {
+        "centroid: cannot run: matched"
+        "marked centroid_marked: no set named"
+    }
+}
+
 # BUILT CELLS
 # Every cell of checks/matched.tcl, from build/gds (make gds builds them).
 test centroid_built_cells {
@@ -204,8 +382,24 @@ test centroid_built_cells {
         [list CENTROID_WORK [file join $centroid_out built]]]
     lassign $result code output
     assert {[regexp {centroid: (\d+) cells, 0 findings} $output -> count] && $count >= 2} $output
-    foreach cell {pair_pmos_follower pair_nmos_sink} {
+    foreach cell {pair_pmos_follower pair_nmos_sink mirror_cascode bias} {
         assert {[string first "$cell: pass" $output] >= 0} $output
+    }
+
+    # every set of mirror_cascode and bias compared, each device on the first one's centroid
+    foreach {cell group devices} {
+        mirror_cascode units {mid_OUT}
+        mirror_cascode cascodes {OUT}
+        bias core_nmos {D2 VSU}
+        bias core_cascode {VPG VNC}
+        bias cascode_bias {VPC}
+        bias mirror_units {mid_N1 mid_IREF1 mid_IREF2 mid_IREF3 mid_IREF4}
+        bias mirror_cascodes {N1 IREF1 IREF2 IREF3 IREF4}
+    } {
+        foreach device $devices {
+            assert {[regexp "\n$cell $group $device: \\d+ fingers, \[^\n\]*, centroid off \\S+ by 0.00 nm in x and 0.00 nm in y" $output]} \
+                "no compared $cell $group $device in:\n$output"
+        }
     }
     assert {$code == 0} "exit code $code:\n$output"
 }

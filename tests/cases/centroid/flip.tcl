@@ -1,31 +1,15 @@
 # Deliberate test bug for the centroid cases: mirrors one island of a copy of
-# the clean planted layout left to right, which puts the source of its finger
+# a clean planted layout left to right, which puts the source of its finger
 # on the other side and leaves its gate where it was.
 
+source [file join [file dirname [info script]] plant.tcl]
+
 set status [catch {
-    drc off
-    gds read $::env(PLANT_SOURCE)
-    load centroid_clean
-    lassign $::env(PLANT_BOX) x0 y0 x1 y1
-
-    # the box must centre on a gate, or the layout has changed under the test
-    set xc [expr {($x0 + $x1) / 2.0}]
-    set yc $::env(PLANT_GATE_Y)
-    box values [expr {$xc - 0.01}]um [expr {$yc - 0.01}]um [expr {$xc + 0.01}]um [expr {$yc + 0.01}]um
-    select clear
-    select area
-    if {[lsearch -regexp [lindex [what -list] 0] {(fet|mos)$}] < 0} {
-        error "no gate at the centre of $::env(PLANT_BOX)"
-    }
-
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    select clear
-    select area
+    plant_open
+    plant_island
     sideways
     select clear
-    cellname rename centroid_clean $::env(PLANT_CELL)
-    select top cell
-    gds write [file join $::env(PLANT_OUT) $::env(PLANT_CELL).gds]
+    plant_write
 } message]
 if {$status} {
     puts "error: $message"

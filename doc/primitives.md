@@ -142,7 +142,7 @@ The split array (`split_array_defaults`, `split_array_check`, `split_array_draw`
 ## Our checks
 
 - `make check-rings` (`checks/rings.py`, KLayout Python) reads each built GDS and reports every gate or poly resistor outside a closed guard ring, every open ring (a gap in its tap or its Metal1), every untied ring (no contact under Metal1 on its tap, or a part of the tap more than 6 um along it from one, after LU.d and LU.d1), and every ring of the wrong tap type, each with its cell and place in um. It does not follow a ring's Metal1 to its supply net. A device outside NWell needs a p-tap as its innermost ring; a PMOS in its NWell takes either type. The fault guard_ring_removed (tests/faults/guard_ring_removed.patch) takes the ring off pair_nmos_sink and must make it fail.
-- `make check-centroid` (`checks/centroid.tcl`, Magic Tcl) extracts each cell of `checks/matched.tcl` from its GDS and groups the fingers by drain net, leaving out dummies (gate on VDD, VSS or its own source). Every device's gate-area centroid must be within 5 nm (one grid step) of the first device's, and its fingers must split evenly between source-left and source-right. In mirror_cascode only the cascode row is compared (pending own:checks:centroid_mirror_units).
+- `make check-centroid` (`checks/centroid.tcl`, Magic Tcl) extracts each cell of `checks/matched.tcl` from its GDS. In mirror_cascode and bias the matched sets come from the cell itself: its layout script leaves a `matched_SET` property in build/mag/CELL.mag with the set's gate and each device's drain and source, so a mirror unit is told from the cascode whose source it drains into, and a diode counts as a device. The pair cells are grouped by drain net. Dummies are left out (gate on VDD, VSS or its own source). Every device's gate-area centroid must be within 5 nm (one grid step) of the first device's, and its fingers must split evenly between source-left and source-right. A set that the list names and the cell lacks, or the reverse, a garbled property and a net that names no node fail. Every set of the built cells is at 0.00 nm. The V_SW divider's rhigh quarters are not compared (pending own:checks:centroid_divider).
 - `make klvs` (`checks/klvs.sh`) runs the kit's KLayout LVS deck (`run_lvs.py`, strict ports) on each cell's GDS against an xschem netlist written with `lvs_netlist 1` (`cells/klvs_netlist.sh`) and fails if any cell does not match. It compares resistor chains segment by segment (`--no_series_res`), because the deck makes every labelled net of a top cell a pin and merges no series resistors across one. The deck drops a net that reaches no device terminal, so the VSS of a cell whose VSS is only its ring, and the isolation ports of pair_nmos_follower, are not compared; the script names them after its verdict.
 
 - `make check-rules` runs our LU.b script (`checks/lu_b.py`: every part of an N+ area outside NWell within 20 um, in a straight line, of a contacted substrate tie, and an isolated p-well its own tie) and our wide-metal script (`checks/wide_metal.py`: M1.e, M1.f, Mn.e, Mn.f and TM2.bR) on every built cell. doc/rule_checks.md compares both with the kit's deck on their planted cases. The faults metal_spacing_cut and metal_spacing_cut_wide_metal cut one Metal1 space beside res_bias's ring and expect the kit's drc and our script to fail.

@@ -110,7 +110,7 @@ The fault startup_disabled moves MS1's drain from VPG onto its own gate VSU. On 
 
 ## Layout
 
-`cells/bias/layout.tcl` draws the block from our generators, each device group in a subcell with its own guard ring, in two rows around a routing channel; every pin rises to Metal4 and onto one Metal5 track per net, and the seven ports are labelled on their Metal5 tracks. The core NMOS (MN1, MN2, MS3) share one common-centroid array (`DBBBBBBBBD DCCAACCD DBBBBBBBBD`, fingers W 5 / L 2 um) drawn by the split array (primitives/split_array.tcl), which gives each letter its own source; the cascodes and bias legs have arrays of their own; the PMOS mirror, its cascodes and the four I_REF legs are one cascoded mirror array (IREF1 to IREF4 share one centroid, 0.00 nm apart by our centroid check); MS2's eight gates in series come from the stack generator (primitives/stack.tcl); R_core is drawn as res_bias; each V_SW half is 24 rhigh segments of 38.73 um, split into two quarters placed A B B A with dummies at both ends. The LEF is 217.06 um x 99.875 um, and signoff gives bias.area_um2 = 21850 and 1584 fF of extracted wiring.
+`cells/bias/layout.tcl` draws the block from our generators, each device group in a subcell with its own guard ring, in two rows around a routing channel; every pin rises to Metal4 and onto one Metal5 track per net, and the seven ports are labelled on their Metal5 tracks. The core NMOS (MN1, MN2, MS3) share one common-centroid array (`DBBBBBBBBD DCCAACCD DBBBBBBBBD`, fingers W 5 / L 2 um) drawn by the split array (primitives/split_array.tcl), which gives each letter its own source; the cascodes and bias legs have arrays of their own; the PMOS mirror, its cascodes and the four I_REF legs are one cascoded mirror array (IREF1 to IREF4 share one centroid; every matched set of the block, the core NMOS, the cascodes and the PMOS mirror with its cascodes, is 0.00 nm apart by our centroid check); MS2's eight gates in series come from the stack generator (primitives/stack.tcl); R_core is drawn as res_bias; each V_SW half is 24 rhigh segments of 38.73 um, split into two quarters placed A B B A with dummies at both ends. The LEF is 217.06 um x 99.875 um, and signoff gives bias.area_um2 = 21850 and 1584 fF of extracted wiring.
 
 Both signoff's LVS and the kit's KLayout deck (`make klvs`) match the block. Runs of the KLayout deck on 2026-12-25, first as `make klvs` ran it and then with each fix tried in turn, showed three differences in its report:
 - The deck makes every labelled net of the layout's top cell a pin and merges no series resistors across a pin. The divider stayed four quarters of 466.5 um, split at VSW_UPPER and VSW_LOWER, while each schematic half merged into one resistor of 933 um. `checks/klvs.sh` now runs the deck with `--no_series_res` for every cell, so every segment is compared with its own.

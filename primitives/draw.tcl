@@ -104,8 +104,7 @@ proc achlay::positive_integer {params key} {
 
 # Every key must be the generator's own and every net must be named, so that
 # a misspelt key fails here rather than drawing its default. maps hold letter
-# and net pairs, lists hold nets; a ring's net may be empty where there is no
-# ring.
+# and net pairs, lists hold nets.
 proc achlay::check_keys {generator params defaults nets {maps {}} {lists {}}} {
     if {[llength $params] % 2} {
         error "$generator: the parameters are not key and value pairs"
@@ -116,9 +115,6 @@ proc achlay::check_keys {generator params defaults nets {maps {}} {lists {}}} {
         }
     }
     foreach key $nets {
-        if {$key eq "ring_net" && [dict exists $params ring] && [dict get $params ring] eq "none"} {
-            continue
-        }
         if {[dict exists $params $key] && [string trim [dict get $params $key]] eq ""} {
             error "$key: the net name is empty"
         }

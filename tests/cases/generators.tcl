@@ -70,4 +70,4 @@ test mos_odd_list {
 }
 case ring_key_misspelt ring {widht 1.0} "widht: not a parameter of guard_ring"
 case ring_net_empty ring {net ""} "net: the net name is empty"
-case mos_no_ring_no_net mos {ring none ring_net ""} ok
+case mos_no_ring_no_net mos {ring none ring_net ""} "ring_net: the net name is empty"

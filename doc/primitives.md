@@ -1,6 +1,6 @@
 # Primitives and the central matched pairs
 
-Every device of the buffer and bias is drawn by our own Magic Tcl generators in `primitives/`. They follow the shape of Magic's device scripts for this kit: one namespace (`achlay`), a defaults proc returning a parameter dict, a check proc that stops with a message naming the bad parameter, and a draw proc. Every check proc first rejects a key that is not in its defaults (a misspelt key would otherwise draw the default) and an empty net name, through `achlay::check_keys` in primitives/draw.tcl; a ring's net may be empty only where there is no ring. A cell is a short script in `cells/NAME/layout.tcl` that merges its parameters into the defaults and draws. `make gds` runs it through `primitives/make_cell.tcl` and writes `build/gds`, `build/mag` and `build/lef`.
+Every device of the buffer and bias is drawn by our own Magic Tcl generators in `primitives/`. They follow the shape of Magic's device scripts for this kit: one namespace (`achlay`), a defaults proc returning a parameter dict, a check proc that stops with a message naming the bad parameter, and a draw proc. Every check proc first rejects a key that is not in its defaults (a misspelt key would otherwise draw the default) and an empty net name, through `achlay::check_keys` in primitives/draw.tcl. A cell is a short script in `cells/NAME/layout.tcl` that merges its parameters into the defaults and draws. `make gds` runs it through `primitives/make_cell.tcl` and writes `build/gds`, `build/mag` and `build/lef`.
 
 ## MOS array
 

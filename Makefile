@@ -2,7 +2,7 @@ export PDK := ihp-sg13g2
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS := pair_pmos_follower pair_nmos_sink pair_nmos_follower mirror_cascode cap_bat res_large res_bias bias
-CONFIGS := signoff/primitives.toml signoff/bias.toml signoff/buffer.toml
+CONFIGS := signoff/primitives.toml signoff/bias.toml signoff/buffer.toml signoff/buffer_drawn.toml
 GENERATORS := $(wildcard primitives/*.tcl)
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -11,9 +11,9 @@ LEFS := $(CELLS:%=lef/%.lef)
 
 .SECONDEXPANSION:
 
-.PHONY: all gds netlists lef signoff test analysis attempts check-rings check-centroid klvs check-lu-b check-wide-metal check-rules checks datasheet test-cace mc crossings clean
+.PHONY: all drawn gds netlists lef signoff test analysis attempts check-rings check-centroid klvs check-lu-b check-wide-metal check-rules checks datasheet test-cace mc crossings clean
 
-all: gds netlists build/buffer/wells_schematic.sp
+all: gds netlists build/buffer/wells_schematic.sp drawn
 
 gds: $(GDS)
 
@@ -50,10 +50,32 @@ build/netlists/%.cdl: cells/klvs_netlist.sh $$(wildcard cells/$$*/$$*.sch)
 # The buffer's schematic holds the primitives' symbols and schematics
 build/netlists/buffer.spice: $(foreach cell,pair_nmos_sink pair_nmos_follower cap_bat res_large,cells/$(cell)/$(cell).sch cells/$(cell)/$(cell).sym) cells/buffer/buffer.sym
 
-# Well junctions for the buffer's schematic testbenches, on the hand analysis's outlines
-build/buffer/wells_schematic.sp: benches/buffer/wells.tcl analysis/sizing.tcl analysis/junctions.tcl
+# Well junctions for the buffer's testbenches: the followers on the hand analysis's outlines, C_BAT as drawn
+build/buffer/wells_schematic.sp: benches/buffer/wells.tcl benches/buffer/drawn_well.py analysis/sizing.tcl analysis/junctions.tcl build/gds/cap_bat.gds
 	@mkdir -p $(@D)
-	tclsh benches/buffer/wells.tcl $@
+	tclsh benches/buffer/wells.tcl $@ build/gds/cap_bat.gds
+
+# The buffer's schematic over its drawn sub-cells, extracted by signoff, for
+# signoff/buffer_drawn.toml, with the starting guesses on the nets they keep
+DRAWN_PARTS := pair_nmos_sink pair_nmos_follower cap_bat res_large
+EXTRACTED := $(DRAWN_PARTS:%=build/extracted/%.spice) build/extracted/bias.spice
+
+drawn: build/buffer/buffer_drawn.sp build/buffer/nodeset_drawn.sp
+
+$(DRAWN_PARTS:%=build/extracted/%.spice) &: $(DRAWN_PARTS:%=build/gds/%.gds) $(DRAWN_PARTS:%=build/netlists/%.spice) signoff/primitives.toml
+	signoff extract signoff/primitives.toml $(DRAWN_PARTS)
+
+build/extracted/bias.spice: build/gds/bias.gds build/netlists/bias.spice signoff/bias.toml
+	signoff extract signoff/bias.toml bias
+
+build/buffer/buffer_drawn.sp: benches/buffer/drawn_parts.tcl build/netlists/buffer.spice $(EXTRACTED)
+	@mkdir -p $(@D)
+	tclsh benches/buffer/drawn_parts.tcl netlist $@ build/netlists/buffer.spice buffer build/extracted
+
+build/buffer/nodeset_drawn.sp: benches/buffer/drawn_parts.tcl benches/buffer/nodeset.sp build/buffer/buffer_drawn.sp build/extracted/bias.spice
+	@mkdir -p $(@D)
+	tclsh benches/buffer/drawn_parts.tcl nodeset $@ benches/buffer/nodeset.sp \
+		xdut build/buffer/buffer_drawn.sp buffer xbias build/extracted/bias.spice bias
 
 # OWN CHECKS
 # Every device of every built layout inside a closed guard ring of the right type

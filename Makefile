@@ -2,7 +2,7 @@ export PDK := ihp-sg13g2
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS := pair_pmos_follower pair_nmos_sink pair_nmos_follower mirror_cascode cap_bat res_large res_bias bias
-CONFIGS := signoff/primitives.toml signoff/bias.toml signoff/buffer.toml signoff/buffer_drawn.toml
+CONFIGS := signoff/primitives.toml signoff/bias.toml signoff/buffer.toml
 GENERATORS := $(wildcard primitives/*.tcl)
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -55,12 +55,12 @@ build/buffer/wells_schematic.sp: benches/buffer/wells.tcl benches/buffer/drawn_w
 	@mkdir -p $(@D)
 	tclsh benches/buffer/wells.tcl $@ build/gds/cap_bat.gds
 
-# The buffer's schematic over its drawn sub-cells, extracted by signoff, for
-# signoff/buffer_drawn.toml, with the starting guesses on the nets they keep
+# The buffer's schematic over its drawn sub-cells and the bias block, both
+# extracted by signoff, for the ac_drawn bench, with the starting guesses on
+# the nets they keep
 DRAWN_PARTS := pair_nmos_sink pair_nmos_follower cap_bat res_large
-EXTRACTED := $(DRAWN_PARTS:%=build/extracted/%.spice) build/extracted/bias.spice
 
-drawn: build/buffer/buffer_drawn.sp build/buffer/nodeset_drawn.sp
+drawn: build/buffer/buffer_drawn.sp build/buffer/bias_drawn.sp build/buffer/nodeset_drawn.sp
 
 $(DRAWN_PARTS:%=build/extracted/%.spice) &: $(DRAWN_PARTS:%=build/gds/%.gds) $(DRAWN_PARTS:%=build/netlists/%.spice) signoff/primitives.toml
 	signoff extract signoff/primitives.toml $(DRAWN_PARTS)
@@ -68,14 +68,18 @@ $(DRAWN_PARTS:%=build/extracted/%.spice) &: $(DRAWN_PARTS:%=build/gds/%.gds) $(D
 build/extracted/bias.spice: build/gds/bias.gds build/netlists/bias.spice signoff/bias.toml
 	signoff extract signoff/bias.toml bias
 
-build/buffer/buffer_drawn.sp: benches/buffer/drawn_parts.tcl build/netlists/buffer.spice $(EXTRACTED)
+build/buffer/buffer_drawn.sp: benches/buffer/drawn_parts.tcl build/netlists/buffer.spice $(DRAWN_PARTS:%=build/extracted/%.spice)
 	@mkdir -p $(@D)
 	tclsh benches/buffer/drawn_parts.tcl netlist $@ build/netlists/buffer.spice buffer build/extracted
 
-build/buffer/nodeset_drawn.sp: benches/buffer/drawn_parts.tcl benches/buffer/nodeset.sp build/buffer/buffer_drawn.sp build/extracted/bias.spice
+build/buffer/bias_drawn.sp: benches/buffer/drawn_parts.tcl build/netlists/bias.spice build/extracted/bias.spice
+	@mkdir -p $(@D)
+	tclsh benches/buffer/drawn_parts.tcl whole $@ build/netlists/bias.spice bias build/extracted
+
+build/buffer/nodeset_drawn.sp: benches/buffer/drawn_parts.tcl benches/buffer/nodeset.sp build/buffer/buffer_drawn.sp build/buffer/bias_drawn.sp
 	@mkdir -p $(@D)
 	tclsh benches/buffer/drawn_parts.tcl nodeset $@ benches/buffer/nodeset.sp \
-		xdut build/buffer/buffer_drawn.sp buffer xbias build/extracted/bias.spice bias
+		xdut build/buffer/buffer_drawn.sp buffer_drawn xbias build/buffer/bias_drawn.sp bias_drawn
 
 # OWN CHECKS
 # Every device of every built layout inside a closed guard ring of the right type

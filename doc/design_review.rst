@@ -47,7 +47,7 @@ The second review filed five cases, and all five hold for the plan as written. N
      - high
      - At the slow cold crossing we also run the bias startup bench with both ramps and the buffer's slew and ac benches. A miss is kept as a row.
      - The slow cold crossing run outside CI, reading startup_time, startup_final, slew_rise, slew_fall, bandwidth and peaking. Pending row ``startup_slow_cold``.
-     - run (``make crossings``, 2026-12-25): the bias starts with both ramps; the buffer meets peaking and slew_rise and misses bandwidth at 0.3 V (3.98 MHz) and slew_fall (3.99 V/us), kept in ``own:crossings:slow_cold_fast_hot``
+     - run (``make crossings``, 2026-12-26): the bias starts with both ramps; the buffer meets bandwidth (4.21 MHz at 0.3 V), peaking and slew_rise and misses slew_fall (3.87 V/us), kept in ``own:crossings:slow_cold_fast_hot``
 
 Two of these rules were later refined by the hand analysis and the review of the changed plan, below. Case 2's QFG gate is held one standby step below its bias (1/16 of I_Q), not at it, with a return device near the rails (H2, C1). Case 4's coupling capacitor is dropped once the auxiliary loop is a level-shifted diode connection that follows the switch (H3, C4).
 
@@ -246,3 +246,16 @@ The first buffer schematic changed the plan in three places: the N follower's dr
      - doc/buffer.md, section Changes from the sizing.
 
 The reviewer also worked cases that hold: the GN loop is stable at every locked corner and the slow cold crossing (phase margin 57 to 66 degrees at crossings of 12 MHz to 34 MHz, gain margin 14.6 dB or more, the same at 47 pF), DRN stays within 1.2 mV of XC for OUT up to 1.2 V at every corner, the static current stayed at 12.8 uA to 12.9 uA with no fight in its decks, and idle followers and feedback devices carried under 0.02 uA. It noted that ngspice's DC sweep at ff_cold accepted an unconverged point without a shunt on every node, which the buffer's benches meet with generated starting guesses (benches/buffer/nodeset.tcl).
+
+Drawn parts
+-----------
+
+.. list-table:: Bandwidth with the drawn parts
+   :header-rows: 1
+   :widths: 4 96
+
+   * - Finding
+     - Case, fix and run
+   * - E1
+     - Drawn sub-cells and C_BAT's well took bandwidth to 3.79 MHz (ff_cold_rwcs). Sink buses spaced, C_BAT 1 pF in one row, N followers 4.5u from their QFG bias leg: 4.18 MHz, ac_drawn, signoff run 2026-12-26.
+

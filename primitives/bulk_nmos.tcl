@@ -32,6 +32,7 @@ proc achlay::bulk_nmos_defaults {} {
         drains {A DRAIN}
         wells {A WELL}
         isolations {A ISO}
+        bus_gap 0.30
         ring ptap
         ring_net VSS
     }
@@ -65,7 +66,8 @@ proc achlay::bulk_nmos_letter_nets {params key letters fallback} {
 proc achlay::bulk_nmos_check {params} {
     check_keys bulk_nmos $params [bulk_nmos_defaults] {source gate ring_net} {drains wells isolations}
     variable bulk_geometry
-    require $params {w l fingers pattern source gate drains wells isolations ring ring_net}
+    require $params {w l fingers pattern source gate drains wells isolations bus_gap ring ring_net}
+    bus_gap_check $params
 
     # sizes, pattern and drains as the MOS array takes them
     set array [dict create device hv_nmos stack 1 multiplier 1 wells {} ring none]
@@ -187,7 +189,8 @@ proc achlay::bulk_nmos_draw {params} {
     set poly_bar_bottom $hole_top
     set poly_bar_top [expr {$hole_top + 0.30}]
     set bus_base [expr {$poly_bar_top + 0.20}]
-    set bus_top [expr {$bus_base + $track_pitch * [llength $drain_nets] - 0.30}]
+    set bus_pitch [expr {0.30 + [dict get $params bus_gap]}]
+    set bus_top [expr {$bus_base + $bus_pitch * [llength $drain_nets] - 0.30}]
     set iso_tap_top [expr {$hole_bottom - $well_space}]
     set iso_tap_bottom [expr {$iso_tap_top - $tap_width}]
     set iso_track [expr {($iso_tap_top + $iso_tap_bottom) / 2.0}]
@@ -340,7 +343,7 @@ proc achlay::bulk_nmos_draw {params} {
                 rect m1 [expr {$xc - $metal_strip / 2}] [expr {$y0 - 0.46}] [expr {$xc + $metal_strip / 2}] [expr {$y0 + $w - 0.02}]
             } else {
                 set bus [lsearch $drain_nets [dict get $drains $owner]]
-                set yb [expr {$y0 + $bus_base + $bus * $track_pitch + 0.15}]
+                set yb [expr {$y0 + $bus_base + $bus * $bus_pitch + 0.15}]
                 rect m1 [expr {$xc - $metal_strip / 2}] [expr {$y0 + 0.02}] [expr {$xc + $metal_strip / 2}] [expr {$yb + 0.15}]
                 via via1 $xc $yb
             }
@@ -349,7 +352,7 @@ proc achlay::bulk_nmos_draw {params} {
         # drain buses in metal2 over the gate bar
         for {set bus 0} {$bus < [llength $drain_nets]} {incr bus} {
             set net [lindex $drain_nets $bus]
-            set yb [expr {$y0 + $bus_base + $bus * $track_pitch + 0.15}]
+            set yb [expr {$y0 + $bus_base + $bus * $bus_pitch + 0.15}]
             rect m2 $x0 [expr {$yb - 0.15}] [expr {[dict get $column_x $net] + $column_width}] [expr {$yb + 0.15}]
             dict lappend stubs $net [list $x1 $yb m2]
         }

@@ -94,6 +94,19 @@ proc achlay::positive_number {params key} {
     return $value
 }
 
+# Space between two drain buses in metal2, which sets their coupling. The
+# vias onto the buses are drawn for 0.30 um and more.
+proc achlay::bus_gap_check {params} {
+    set gap [positive_number $params bus_gap]
+    if {$gap < 0.30 - 1e-9} {
+        error "bus_gap: $gap um is under the 0.30 um the drain buses are drawn for"
+    }
+    if {abs($gap / 0.005 - round($gap / 0.005)) > 1e-6} {
+        error "bus_gap: $gap um is off the 0.005 um grid"
+    }
+    return $gap
+}
+
 proc achlay::positive_integer {params key} {
     set value [dict get $params $key]
     if {![string is integer -strict $value] || $value < 1} {

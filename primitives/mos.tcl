@@ -23,6 +23,7 @@ proc achlay::mos_array_defaults {} {
         gate G
         drains {A DRAIN}
         wells {}
+        bus_gap 0.30
         ring ptap
         ring_net VSS
     }
@@ -249,6 +250,9 @@ proc achlay::mos_array_check {params} {
     positive_integer $params fingers
     positive_integer $params stack
     positive_integer $params multiplier
+    if {[dict exists $params bus_gap]} {
+        bus_gap_check $params
+    }
 
     set plan [mos_array_plan $params]
 
@@ -381,7 +385,7 @@ proc achlay::mos_array_draw {params} {
     }
 
     # vertical layout of one row, relative to the diffusion's bottom edge
-    set bus_pitch 0.60
+    set bus_pitch [expr {0.30 + [getdef $params bus_gap 0.30]}]
     set bus_base [expr {$w + 0.86}]
     set bus_top [expr {$bus_base + $bus_pitch * [llength $drain_nets] - 0.30}]
     set poly_bar_bottom [expr {$w + 0.36}]

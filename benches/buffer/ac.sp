@@ -4,6 +4,7 @@
 * beside the closed-loop figures.
 
 .param vstart={vin}
+.include nodeset.sp
 xbias vddb 0 iref iref2 iref3 iref4 vsw bias
 vddb vddb 0 {vdd}
 vleg2 iref2 0 1.65

@@ -1,5 +1,6 @@
 # Every buffer testbench must see the kit's well junctions: the config loads the
-# wells include for all decks, every deck names the buffer xdut on the nets the
+# wells include for all decks, every deck names the buffer (or its drawn-parts
+# view buffer_drawn, whose top is the same schematic) xdut on the nets the
 # include uses, and every inner net the include names exists in the buffer.
 
 proc buffer_read {path} {
@@ -24,8 +25,8 @@ proc buffer_check_wells {config entry wells netlist decks} {
     }
 
     foreach deck $decks {
-        if {![regexp -line {^xdut in out iref vsw vdd 0 buffer\s*$} [buffer_read $deck]]} {
-            error "check_wells: $deck does not place the buffer as 'xdut in out iref vsw vdd 0 buffer'"
+        if {![regexp -line {^xdut in out iref vsw vdd 0 buffer(_drawn)?\s*$} [buffer_read $deck]]} {
+            error "check_wells: $deck does not place the buffer as 'xdut in out iref vsw vdd 0 buffer' or buffer_drawn"
         }
     }
 

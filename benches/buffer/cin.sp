@@ -11,6 +11,7 @@
 * last 500 ns, because an unsettled final level would shift the 63.2 % point.
 
 .param vstart={vin}
+.include nodeset.sp
 xbias vddb 0 iref iref2 iref3 iref4 vsw bias
 vddb vddb 0 {vdd}
 vleg2 iref2 0 1.65

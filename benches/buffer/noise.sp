@@ -2,6 +2,7 @@
 * The bias block's own noise is counted, as on the chip.
 
 .param vstart=1.65
+.include nodeset.sp
 xbias vddb 0 iref iref2 iref3 iref4 vsw bias
 vddb vddb 0 {vdd}
 vleg2 iref2 0 1.65

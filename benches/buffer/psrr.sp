@@ -5,6 +5,7 @@
 * the figure hardly depends on the load.
 
 .param vstart={vin}
+.include nodeset.sp
 xbias vddb 0 iref iref2 iref3 iref4 vsw bias
 vddb vddb 0 dc {vdd} ac 1
 vleg2 iref2 0 1.65

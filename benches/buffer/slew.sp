@@ -3,6 +3,7 @@
 * the step source is integrated over each edge's first 5 us.
 
 .param vstart=0.2
+.include nodeset.sp
 xbias vddb 0 iref iref2 iref3 iref4 vsw bias
 vddb vddb 0 {vdd}
 vleg2 iref2 0 1.65

@@ -10,6 +10,7 @@
 * their extremes over the record.
 
 .param vstart=1.65
+.include nodeset.sp
 xbias vddb 0 iref iref2 iref3 iref4 vsw bias
 vddb vddb 0 {vdd}
 vleg2 iref2 0 1.65

@@ -65,17 +65,21 @@ set groups {
         {MNNP        nmos {D NPD G NSH S VSS B VSS} {w 5u l 5u}}
         {MPND        pmos {D NPD G NPD S VDD B VDD} {w 5u l 5u}}
     }
-    {N half: follower and replica 14/2 um in isolated p-wells, X source 4u and replica source 4.5u, and 5u/16 of the P share out of XN, u/4 into DRN and 9u/16 out of GN} {
+    {N half: follower and replica 14/2 um in isolated p-wells, X source 4.5u and replica source 5u, and 45u/128 of the P share out of XN, 9u/32 into DRN and 81u/128 out of GN} {
         {XNF         pair_nmos_follower {DF XN DR DRN IN IN OUT OUT G GN VSS VSS ISO ISO ISOR VDD} {}}
         {MPXN_T[0:3] pmos {D XN G NPD S pxn[0:3] B VDD}    unit}
         {MPXN_B[0:3] pmos {D pxn[0:3] G NPD S VDD B VDD}   unit}
+        {MPXH_T      pmos {D XN G NPD S pxh B VDD}         {w 2.5u l 10u}}
+        {MPXH_B      pmos {D pxh G NPD S VDD B VDD}        {w 2.5u l 10u}}
         {MPDR_T[0:3] pmos {D DRN G NPD S pdr[0:3] B VDD}   unit}
         {MPDR_B[0:3] pmos {D pdr[0:3] G NPD S VDD B VDD}   unit}
+        {MPDH_T      pmos {D DRN G NPD S pdh B VDD}        {w 2.5u l 10u}}
+        {MPDH_B      pmos {D pdh G NPD S VDD B VDD}        {w 2.5u l 10u}}
         {MPDK_T      pmos {D DRN G NPD S pdk B VDD}        {w 2.5u l 10u}}
         {MPDK_B      pmos {D pdk G NPD S VDD B VDD}        {w 2.5u l 10u}}
-        {MNCXN       nmos {D XN G PSH S VSS B VSS} {w 0.390625u l 5u}}
-        {MNCGN       nmos {D GN G PSH S VSS B VSS} {w 0.703125u l 5u}}
-        {MPCDN       pmos {D DRN G PPD S VDD B VDD} {w 0.3125u l 5u}}
+        {MNCXN       nmos {D XN G PSH S VSS B VSS} {w 0.44u l 5u}}
+        {MNCGN       nmos {D GN G PSH S VSS B VSS} {w 0.79u l 5u}}
+        {MPCDN       pmos {D DRN G PPD S VDD B VDD} {w 0.35u l 5u}}
     }
     {N half: drain fix, the replica's drain held at the X copy XC by MPK into the shared gate GN; the copy leg and MPK carry u/2 of the N share, so MPK is off while the N half is idle} {
         {MPK         pmos {D GN G VBK S DRN B VDD}         {w 1u l 1u}}
@@ -84,8 +88,8 @@ set groups {
         {MPKB        pmos {D VBK G VBK S XC B VDD}         {w 1u l 1u}}
         {MNXC        nmos {D VBK G NSH S VSS B VSS} {w 0.625u l 5u}}
     }
-    {N half: X node to the hold diode through R_X (931.2 squares of rppd), feedback device and its series switch} {
-        {RXN[0:15]   rppd {P XN,rxn[1:15] M rxn[1:15],HN}  {w 0.5e-6 l 29.1e-6}}
+    {N half: X node to the hold diode through R_X (864 squares of rppd), feedback device and its series switch} {
+        {RXN[0:15]   rppd {P XN,rxn[1:15] M rxn[1:15],HN}  {w 0.5e-6 l 27.0e-6}}
         {MPHN        pmos {D HN G HN S VDD B VDD}          {w 4u l 0.5u}}
         {MNHN        nmos {D HN G NSH S VSS B VSS}  {w 1.25u l 5u}}
         {MPFBN       pmos {D FN G XN S VDD B VDD}          {w 16u l 0.5u}}
@@ -97,10 +101,10 @@ set groups {
         {MNCN        nmos {D VCN G NSH S VSS B VSS} {w 1.25u l 5u}}
         {MPVCN       pmos {D VCN G PPD S VDD B VDD} {w 0.39u l 20u}}
     }
-    {N half: QFG pull-down 24/1.2 um, its bias diode 6/1.2 um (3u of the N share), R_LARGE and C_BAT with its well on XN} {
+    {N half: QFG pull-down 24/1.2 um at 13u, its bias diode 3.69/1.2 um (2u of the N share), R_LARGE and C_BAT with its well on XN} {
         {MNQN        nmos {D OUT G QN S VSS B VSS}         {w 24u l 1.2u}}
-        {MNQBN       nmos {D QBN G QBN S VSS B VSS}        {w 6u l 1.2u}}
-        {MPQBN       pmos {D QBN G NPD S VDD B VDD}        {w 3.75u l 5u}}
+        {MNQBN       nmos {D QBN G QBN S VSS B VSS}        {w 3.69u l 1.2u}}
+        {MPQBN       pmos {D QBN G NPD S VDD B VDD}        {w 2.5u l 5u}}
         {XRLN        res_large {A QN B QBN VSS VSS}        {}}
         {XCBN        cap_bat {G QN W XN VSS VSS}           {}}
     }

@@ -11,6 +11,7 @@ set pair [dict merge [achlay::bulk_nmos_defaults] {
     drains {A DF B DR}
     wells {A IN B OUT}
     isolations {A ISO B ISOR}
+    bus_gap 2.0
     ring ptap
     ring_net VSS
 }]

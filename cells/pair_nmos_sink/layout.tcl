@@ -10,6 +10,7 @@ set sink [dict merge [achlay::mos_array_defaults] {
     source VSS
     gate G
     drains {A DF B DR}
+    bus_gap 2.0
     ring ptap
     ring_net VSS
 }]

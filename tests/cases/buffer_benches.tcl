@@ -2,8 +2,7 @@
 # whose figures are worked out by hand.
 
 # The bias block is a stand-in too, with ideal 1 uA legs, so the I_REF leg is
-# known exactly. It holds the nodes of the decks' nodeset, because ngspice
-# stops on a nodeset of a node that does not exist.
+# known exactly.
 set buffer_bias {.subckt bias vdd vss iref1 iref2 iref3 iref4 vsw
 ileg1 vdd iref1 1u
 ileg2 vdd iref2 1u
@@ -52,7 +51,10 @@ proc buffer_log {bench name standin {params {}}} {
     foreach {param value} $params {
         lappend header ".param $param=$value"
     }
-    set deck [join [list [lindex $lines 0] {*}$header $buffer_bias $standin {*}[lrange $lines 1 end]] \n]
+    # no starting guesses: they name the real buffer's inner nets, and
+    # nodeset.sp would be looked for in the scratch folder
+    set body [lsearch -all -inline -not -regexp [lrange $lines 1 end] {^\.include\s+nodeset\.sp\s*$}]
+    set deck [join [list [lindex $lines 0] {*}$header $buffer_bias $standin {*}$body] \n]
     return [analysis::spice_run [file join $scratch buffer $bench $name] $deck]
 }
 

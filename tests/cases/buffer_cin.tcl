@@ -78,8 +78,10 @@ proc cin_edited_log {name pattern replacement} {
         error "cin.sp: '$pattern' not found once"
     }
     set lines [split $text \n]
+    # nodeset.sp would be looked for in the scratch folder
+    set body [lsearch -all -inline -not -regexp [lrange $lines 1 end] {^\.include\s+nodeset\.sp\s*$}]
     set deck [join [list [lindex $lines 0] [analysis::corner_header tt] ".param vin=1.65" \
-        $buffer_bias [cin_standin {"cinput in vss 80f"}] {*}[lrange $lines 1 end]] \n]
+        $buffer_bias [cin_standin {"cinput in vss 80f"}] {*}$body] \n]
     return [analysis::spice_run [file join $scratch buffer cin $name] $deck]
 }
 

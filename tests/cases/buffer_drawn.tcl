@@ -1,5 +1,4 @@
-# The buffer over its drawn sub-cells: benches/buffer/drawn_parts.tcl and the
-# corners of signoff/buffer_drawn.toml
+# The buffer and the bias block over their drawn views: benches/buffer/drawn_parts.tcl
 
 set buffer_drawn_script [file join $root benches buffer drawn_parts.tcl]
 set buffer_drawn_dir [file join $scratch buffer_drawn]
@@ -85,6 +84,17 @@ X0 a b VSS rppd w=0.5e-6 l=20e-6
 .ends load
 }
 
+# The top extracted whole, for whole mode
+set buffer_drawn_top {* top, extracted by Magic
+.subckt top IN OUT VDD VSS
+X0 mid IN VSS VSS sg13_lv_nmos w=1u l=0.13u
+X1 mid mid VDD VDD sg13_lv_pmos w=1u l=0.13u
+X2 mid OUT VSS rppd w=0.5e-6 l=20e-6
+X3 OUT mid VSS VSS sg13_lv_nmos w=2u l=0.13u
+Cw0 mid VSS 2.2e-15
+.ends top
+}
+
 # A case folder: the schematic as top.spice, extracted views in extracted/
 # (name -> text), and the path of its output
 proc buffer_drawn_case {name schematic views} {
@@ -99,17 +109,30 @@ proc buffer_drawn_case {name schematic views} {
     return $folder
 }
 
-# netlist mode on a case, which must fail with the message given and leave no file
-proc buffer_drawn_netlist_fails {name schematic views message} {
+# netlist or whole mode on a case, which must fail with the message given and
+# leave no file
+proc buffer_drawn_fails {mode name schematic views message {cell top}} {
     set folder [buffer_drawn_case $name $schematic $views]
     set output [file join $folder drawn.sp]
     fails "drawn_parts.tcl: [string map [list FOLDER $folder] $message]" {
-        buffer_drawn_run netlist $output [file join $folder top.spice] top [file join $folder extracted]
+        buffer_drawn_run $mode $output [file join $folder top.spice] $cell [file join $folder extracted]
     }
     assert {[glob -nocomplain -directory $folder *.sp *.tmp] eq ""} "files left in $folder"
 }
 
+# Each part NAME of a written file is NAME_drawn with exactly the body of its
+# extracted view.
+proc buffer_drawn_same_view {output folder cell} {
+    set view [buffer_drawn_block [file join $folder extracted $cell.spice] $cell]
+    set block [buffer_drawn_block $output ${cell}_drawn]
+    assert {[lindex $block 0] eq [regsub "^\\.subckt $cell " [lindex $view 0] ".subckt ${cell}_drawn "]} \
+        "[lindex $block 0] for [lindex $view 0]"
+    assert {[lindex $block end] eq ".ends ${cell}_drawn"} [lindex $block end]
+    assert {[lrange $block 1 end-1] eq [lrange $view 1 end-1]} "${cell}_drawn is not the extracted $cell"
+}
+
 # NETLIST MODE
+# The top keeps its schematic, with its parts' instances renamed.
 test drawn_parts_netlist_replaces {
     set folder [buffer_drawn_case replaced $buffer_drawn_schematic \
         [dict create amp $buffer_drawn_amp load $buffer_drawn_load]]
@@ -120,55 +143,79 @@ test drawn_parts_netlist_replaces {
     set text [buffer_drawn_text $output]
     assert {[lindex [split $text \n] 1] eq "* The schematic of top over the extracted amp, load"} \
         [lindex [split $text \n] 1]
-    assert {[regexp -all -inline -line {^\.subckt \S+} $text] eq {{.subckt top} {.subckt amp} {.subckt load}}} \
+    assert {[regexp -all -inline -line {^\.subckt \S+} $text] eq {{.subckt top_drawn} {.subckt amp_drawn} {.subckt load_drawn}}} \
         "subcircuits [regexp -all -inline -line {^\.subckt \S+} $text]"
-    assert {[lrange [buffer_drawn_block $output top] 0 end-1] eq [lrange [buffer_drawn_block $schematic top] 0 end-1]} \
-        "top differs from the schematic's"
+    set wanted [list \
+        ".subckt top_drawn IN OUT VDD VSS" \
+        "*.PININFO IN:I OUT:O VDD:B VSS:B" \
+        "xamp IN mid VDD VSS amp_drawn" \
+        "xload mid OUT VSS load_drawn" \
+        "XMOUT OUT mid VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1" \
+        ".ends top_drawn"]
+    assert {[buffer_drawn_block $output top_drawn] eq $wanted} "top_drawn is [buffer_drawn_block $output top_drawn]"
     foreach cell {amp load} {
-        set view [buffer_drawn_block [file join $folder extracted $cell.spice] $cell]
-        assert {[buffer_drawn_block $output $cell] eq $view} "$cell is not its extracted view"
+        buffer_drawn_same_view $output $folder $cell
     }
     assert {[string first "XM1 Y A VSS VSS" $text] < 0 && [string first "XR1 A n\[1\]" $text] < 0} \
         "a schematic body is left in $output"
 }
 
+# Only the subcircuit word of a card is renamed, not a net of the same name,
+# and the instance's parameters stay.
+test drawn_parts_netlist_renames_cells {
+    set schematic [string map {"xamp IN mid VDD VSS amp" "xamp IN load VDD VSS amp"
+        "xload mid OUT VSS load" "xload load OUT VSS load m=2"
+        "XMOUT OUT mid" "XMOUT OUT load"} $buffer_drawn_schematic]
+    set folder [buffer_drawn_case renamed $schematic [dict create amp $buffer_drawn_amp load $buffer_drawn_load]]
+    set output [file join $folder drawn.sp]
+    buffer_drawn_run netlist $output [file join $folder top.spice] top [file join $folder extracted]
+    set block [buffer_drawn_block $output top_drawn]
+    foreach line {
+        {xamp IN load VDD VSS amp_drawn}
+        {xload load OUT VSS load_drawn m=2}
+        {XMOUT OUT load VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1}
+    } {
+        assert {$line in $block} "no '$line' in $block"
+    }
+}
+
 test drawn_parts_missing_view {
-    buffer_drawn_netlist_fails missing_view $buffer_drawn_schematic [dict create amp $buffer_drawn_amp] \
+    buffer_drawn_fails netlist missing_view $buffer_drawn_schematic [dict create amp $buffer_drawn_amp] \
         "no file at FOLDER/extracted/load.spice"
 }
 
 test drawn_parts_view_without_cell {
-    buffer_drawn_netlist_fails view_without_cell $buffer_drawn_schematic \
+    buffer_drawn_fails netlist view_without_cell $buffer_drawn_schematic \
         [dict create amp $buffer_drawn_amp load [string map {"load a b" "load_unit a b" "ends load" "ends load_unit"} $buffer_drawn_load]] \
         "FOLDER/extracted/load.spice defines no load"
 }
 
 test drawn_parts_other_ports {
-    buffer_drawn_netlist_fails port_order $buffer_drawn_schematic \
+    buffer_drawn_fails netlist port_order $buffer_drawn_schematic \
         [dict create amp $buffer_drawn_amp load [string map {"load a b VSS" "load a VSS b"} $buffer_drawn_load]] \
         "extracted load has ports 'a vss b', the schematic 'a b vss'"
-    buffer_drawn_netlist_fails port_missing $buffer_drawn_schematic \
+    buffer_drawn_fails netlist port_missing $buffer_drawn_schematic \
         [dict create amp [string map {"amp A Y VDD VSS" "amp A Y VSS"} $buffer_drawn_amp] load $buffer_drawn_load] \
         "extracted amp has ports 'a y vss', the schematic 'a y vdd vss'"
 }
 
 test drawn_parts_continuation {
-    buffer_drawn_netlist_fails continued_view $buffer_drawn_schematic \
+    buffer_drawn_fails netlist continued_view $buffer_drawn_schematic \
         [dict create amp [string map {"l=0.13u\nX1" "\n+ l=0.13u\nX1"} $buffer_drawn_amp] load $buffer_drawn_load] \
         "FOLDER/extracted/amp.spice line 4 continues a card, which is not read"
-    buffer_drawn_netlist_fails continued_schematic [string map {"m=1\n.ends\n\n* expanding   symbol:  amp" "\n+ m=1\n.ends\n\n* expanding   symbol:  amp"} $buffer_drawn_schematic] \
+    buffer_drawn_fails netlist continued_schematic [string map {"m=1\n.ends\n\n* expanding   symbol:  amp" "\n+ m=1\n.ends\n\n* expanding   symbol:  amp"} $buffer_drawn_schematic] \
         [dict create amp $buffer_drawn_amp load $buffer_drawn_load] \
         "FOLDER/top.spice line 7 continues a card, which is not read"
 }
 
 test drawn_parts_nested {
-    buffer_drawn_netlist_fails nested [string map {"xload mid" ".subckt inner X\n.ends\nxload mid"} $buffer_drawn_schematic] \
+    buffer_drawn_fails netlist nested [string map {"xload mid" ".subckt inner X\n.ends\nxload mid"} $buffer_drawn_schematic] \
         [dict create amp $buffer_drawn_amp load $buffer_drawn_load] \
         "FOLDER/top.spice line 5 opens a subcircuit inside top"
 }
 
 test drawn_parts_unclosed {
-    buffer_drawn_netlist_fails unclosed $buffer_drawn_schematic \
+    buffer_drawn_fails netlist unclosed $buffer_drawn_schematic \
         [dict create amp [string map {".ends amp" ""} $buffer_drawn_amp] load $buffer_drawn_load] \
         "FOLDER/extracted/amp.spice leaves amp open"
 }
@@ -185,7 +232,7 @@ test drawn_parts_schematic_without_cell {
 
 test drawn_parts_schematic_without_parts {
     set top [join [lrange [split $buffer_drawn_schematic \n] 0 6] \n]
-    buffer_drawn_netlist_fails without_parts $top {} "FOLDER/top.spice defines no sub-cell of top"
+    buffer_drawn_fails netlist without_parts $top {} "FOLDER/top.spice defines no sub-cell of top"
 }
 
 # A failed write must leave no partial file behind.
@@ -204,7 +251,7 @@ test drawn_parts_output_directory {
         [dict create amp $buffer_drawn_amp load $buffer_drawn_load]]
     set output [file join $folder taken]
     file mkdir $output
-    fails "drawn_parts.tcl: can't write $output" {
+    fails "drawn_parts.tcl: can't write $output: it is a directory" {
         buffer_drawn_run netlist $output [file join $folder top.spice] top [file join $folder extracted]
     }
     assert {[glob -nocomplain -directory $output *] eq ""} "files left in $output"
@@ -213,20 +260,61 @@ test drawn_parts_output_directory {
 # A card outside every subcircuit of the schematic, and a second subcircuit in
 # an extracted view, would be lost from the netlist written
 test drawn_parts_card_outside {
-    buffer_drawn_netlist_fails card_outside "$buffer_drawn_schematic\nRSTRAY OUT 0 1meg\n" \
+    buffer_drawn_fails netlist card_outside "$buffer_drawn_schematic\nRSTRAY OUT 0 1meg\n" \
         [dict create amp $buffer_drawn_amp load $buffer_drawn_load] \
         "FOLDER/top.spice line 24: 'RSTRAY OUT 0 1meg' stands outside every subcircuit"
 }
 
 test drawn_parts_view_with_two_cells {
-    buffer_drawn_netlist_fails two_cells $buffer_drawn_schematic \
+    buffer_drawn_fails netlist two_cells $buffer_drawn_schematic \
         [dict create amp "$buffer_drawn_amp.subckt extra A\nR1 A 0 1\n.ends extra\n" load $buffer_drawn_load] \
         "FOLDER/extracted/amp.spice defines amp, extra, not amp alone"
 }
 
+# WHOLE MODE
+test drawn_parts_whole {
+    set folder [buffer_drawn_case whole $buffer_drawn_schematic [dict create top $buffer_drawn_top]]
+    set output [file join $folder drawn.sp]
+    buffer_drawn_run whole $output [file join $folder top.spice] top [file join $folder extracted]
+
+    set text [buffer_drawn_text $output]
+    assert {[lindex [split $text \n] 1] eq "* The extracted top"} [lindex [split $text \n] 1]
+    assert {[regexp -all -inline -line {^\.subckt \S+} $text] eq {{.subckt top_drawn}}} \
+        "subcircuits [regexp -all -inline -line {^\.subckt \S+} $text]"
+    buffer_drawn_same_view $output $folder top
+}
+
+test drawn_parts_whole_ports {
+    buffer_drawn_fails whole whole_ports $buffer_drawn_schematic \
+        [dict create top [string map {"top IN OUT VDD VSS" "top IN VDD OUT VSS"} $buffer_drawn_top]] \
+        "extracted top has ports 'in vdd out vss', the schematic 'in out vdd vss'"
+}
+
+test drawn_parts_whole_two_cells {
+    buffer_drawn_fails whole whole_two_cells $buffer_drawn_schematic \
+        [dict create top "$buffer_drawn_top.subckt extra A\nR1 A 0 1\n.ends extra\n"] \
+        "FOLDER/extracted/top.spice defines top, extra, not top alone"
+}
+
+# bias has a view, so only the netlist lacks it
+test drawn_parts_whole_without_cell {
+    buffer_drawn_fails whole whole_without_cell $buffer_drawn_schematic \
+        [dict create top $buffer_drawn_top bias [string map {top bias} $buffer_drawn_top]] \
+        "FOLDER/top.spice defines no bias" bias
+}
+
+test drawn_parts_whole_missing_view {
+    buffer_drawn_fails whole whole_missing_view $buffer_drawn_schematic \
+        [dict create amp $buffer_drawn_amp load $buffer_drawn_load] \
+        "no file at FOLDER/extracted/top.spice"
+}
+
 test drawn_parts_usage {
-    fails "drawn_parts.tcl: usage: tclsh benches/buffer/drawn_parts.tcl netlist OUTFILE" {buffer_drawn_run}
+    fails "drawn_parts.tcl: usage: tclsh benches/buffer/drawn_parts.tcl netlist|whole OUTFILE NETLIST CELL EXTRACTED_DIR\
+        | nodeset OUTFILE NODESET INSTANCE NETLIST CELL ..." {buffer_drawn_run}
     fails "drawn_parts.tcl: usage:" {buffer_drawn_run netlist a.sp b.spice top}
+    fails "drawn_parts.tcl: usage:" {buffer_drawn_run whole a.sp b.spice top}
+    fails "drawn_parts.tcl: usage:" {buffer_drawn_run whole a.sp b.spice top extracted more}
     fails "drawn_parts.tcl: usage:" {buffer_drawn_run nodeset a.sp b.sp xdut c.spice}
     fails "drawn_parts.tcl: usage:" {buffer_drawn_run extract a.sp b.spice top extracted}
 }
@@ -234,8 +322,8 @@ test drawn_parts_usage {
 # NODESET MODE
 # Guesses on the small top placed as xdut, with the deck's net in. Against the
 # schematic the three on nets nowhere in it go; against the drawn netlist
-# also the load's inner n[1] and the amp's transistor XM1, which the
-# extracted views lack.
+# (top_drawn) also the load's inner n[1] and the amp's transistor XM1, which
+# the extracted views lack.
 set buffer_drawn_guesses {* guesses
 .nodeset v(in)=1.2
 .nodeset v(xdut.mid)={vstart < 0.15 ? 0.5 : 0.7}
@@ -274,11 +362,15 @@ test drawn_parts_nodeset_drawn {
     set drawn [file join $folder drawn.sp]
     set output [file join $folder kept_drawn.sp]
     buffer_drawn_run netlist $drawn [file join $folder top.spice] top [file join $folder extracted]
-    buffer_drawn_run nodeset $output $guesses xdut $drawn top
+    buffer_drawn_run nodeset $output $guesses xdut $drawn top_drawn
 
-    assert {[string match "*; 5 guesses on nets they lack are left out." [lindex [split [buffer_drawn_text $output] \n] 1]]}
+    assert {[lindex [split [buffer_drawn_text $output] \n] 1] eq "* The guesses on nets of xdut (top_drawn of $drawn); 5 guesses on nets they lack are left out."} \
+        [lindex [split [buffer_drawn_text $output] \n] 1]
     set wanted [lsearch -all -inline -not -regexp [buffer_drawn_nodeset_lines $guesses] {gone|inner|xother|n\[1\]|xm1}]
     assert {[buffer_drawn_nodeset_lines $output] eq $wanted} "kept [buffer_drawn_nodeset_lines $output]"
+    fails "drawn_parts.tcl: $drawn defines no top" {
+        buffer_drawn_run nodeset [file join $folder kept_top.sp] $guesses xdut $drawn top
+    }
 }
 
 test drawn_parts_nodeset_unreadable {
@@ -338,7 +430,52 @@ test drawn_parts_nodeset_without_cell {
     assert {![file exists $output]} "$output written"
 }
 
-# THE BUFFER'S GUESSES
+# THE BUFFER AND THE BIAS BLOCK
+# make's files are those the script writes from the built netlists and views,
+# but for the paths in the first line.
+proc buffer_drawn_built {mode name netlist cell} {
+    global root buffer_drawn_dir
+    set output [file join $buffer_drawn_dir $name]
+    buffer_drawn_run $mode $output [file join $root build netlists $netlist] $cell [file join $root build extracted]
+    set built [file join $root build buffer $name]
+    assert {[lrange [split [buffer_drawn_text $output] \n] 1 end] eq [lrange [split [buffer_drawn_text $built] \n] 1 end]} \
+        "$built differs from what drawn_parts.tcl writes"
+    return $output
+}
+
+test drawn_parts_buffer_netlist {
+    set output [buffer_drawn_built netlist buffer_drawn.sp buffer.spice buffer]
+    set text [buffer_drawn_text $output]
+    set parts {pair_nmos_sink res_large cap_bat pair_nmos_follower}
+    assert {[regexp -all -inline -line {^\.subckt \S+} $text] eq [lmap cell [list buffer {*}$parts] {string cat ".subckt " $cell _drawn}]} \
+        "subcircuits [regexp -all -inline -line {^\.subckt \S+} $text]"
+    set schematic [buffer_drawn_block [file join $root build netlists buffer.spice] buffer]
+    set top [buffer_drawn_block $output buffer_drawn]
+    assert {[llength $top] == [llength $schematic]} "[llength $top] lines in buffer_drawn, [llength $schematic] in buffer"
+    set renamed 0
+    foreach line $top original $schematic {
+        set model [lindex [regexp -inline {(\S+)\s*$} $original] 1]
+        if {[regexp {^[Xx]} $original] && $model in $parts} {
+            assert {$line eq "${original}_drawn"} "'$original' became '$line'"
+            incr renamed
+        } elseif {![regexp {^\.(subckt|ends)} $original]} {
+            assert {$line eq $original} "'$original' became '$line'"
+        }
+    }
+    assert {$renamed == 6} "$renamed instances of drawn parts, not 6"
+    foreach cell $parts {
+        buffer_drawn_same_view $output [file join $root build] $cell
+    }
+}
+
+test drawn_parts_bias_whole {
+    set output [buffer_drawn_built whole bias_drawn.sp bias.spice bias]
+    set schematic [buffer_drawn_block [file join $root build netlists bias.spice] bias]
+    assert {[lindex [buffer_drawn_block $output bias_drawn] 0] eq [regsub {^\.subckt bias } [lindex $schematic 0] {.subckt bias_drawn }]} \
+        "ports [lindex [buffer_drawn_block $output bias_drawn] 0]"
+    buffer_drawn_same_view $output [file join $root build] bias
+}
+
 # Every guess of benches/buffer/nodeset.sp is on a net of the schematics.
 test drawn_parts_buffer_schematic {
     set guesses [file join $root benches buffer nodeset.sp]
@@ -353,15 +490,17 @@ test drawn_parts_buffer_schematic {
 
 # The extracted views lack the inner nets of the sub-cells, as res_large's
 # n[10] in XRLN, and keep the ports, the buffer's own nets and the kit
-# devices' inner nodes.
+# devices' inner nodes. make's guesses for ac_drawn are the same.
 test drawn_parts_buffer_drawn {
     set guesses [file join $root benches buffer nodeset.sp]
     set output [file join $buffer_drawn_dir nodeset_drawn.sp]
     buffer_drawn_run nodeset $output $guesses \
-        xdut [file join $root build buffer buffer_drawn.sp] buffer \
-        xbias [file join $root build extracted bias.spice] bias
+        xdut [file join $root build buffer buffer_drawn.sp] buffer_drawn \
+        xbias [file join $root build buffer bias_drawn.sp] bias_drawn
     set all [buffer_drawn_nodeset_lines $guesses]
     set kept [buffer_drawn_nodeset_lines $output]
+    assert {$kept eq [buffer_drawn_nodeset_lines [file join $root build buffer nodeset_drawn.sp]]} \
+        "build/buffer/nodeset_drawn.sp differs from what drawn_parts.tcl writes"
     assert {[regexp {; (\d+) guesses on nets they lack are left out\.$} [lindex [split [buffer_drawn_text $output] \n] 1] -> dropped]}
     assert {$dropped > 0 && [llength $kept] + $dropped == [llength $all]} "[llength $kept] kept, $dropped dropped of [llength $all]"
     set every [lmap line $all {lindex [regexp -inline {v\([^)]*\)} $line] 0}]
@@ -395,63 +534,4 @@ test drawn_parts_ngspice_missing_net {
     assert {$status != 0 && [string match "*Simulation interrupted due to error*" $log]} "all guesses: status $status, $log"
     lassign [buffer_drawn_ngspice $folder [format $deck kept.sp]] status log
     assert {$status == 0 && [regexp {v\(out\) = 5\.0+e-01} $log]} "kept guesses: status $status, $log"
-}
-
-# CORNERS
-# signoff/buffer_drawn.toml repeats the [[corner]] tables of the buffer's
-# limits. Values are compared as written.
-proc buffer_drawn_corners {path} {
-    set corners {}
-    set inside 0
-    foreach line [split [buffer_drawn_text $path] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {$line eq {[[corner]]}} {
-            lappend corners {}
-            set inside 1
-        } elseif {[string index $line 0] eq "\["} {
-            set inside 0
-        } elseif {$inside} {
-            if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-                error "corners: can't read '$line' in $path"
-            }
-            lset corners end [concat [lindex $corners end] [list $key $value]]
-        }
-    }
-    return $corners
-}
-
-proc buffer_drawn_same_corners {reference copy} {
-    set ours [buffer_drawn_corners $reference]
-    set theirs [buffer_drawn_corners $copy]
-    if {[llength $ours] != [llength $theirs]} {
-        error "corners: $copy has [llength $theirs] corners, $reference [llength $ours]"
-    }
-    foreach one $ours other $theirs {
-        set name [string trim [lindex $one 1] \"]
-        if {[dict keys $one] ne [dict keys $other]} {
-            error "corners: $name has keys [dict keys $other] in $copy, [dict keys $one] in $reference"
-        }
-        dict for {key value} $one {
-            if {[dict get $other $key] ne $value} {
-                error "corners: $name $key is [dict get $other $key] in $copy, $value in $reference"
-            }
-        }
-    }
-    return [llength $ours]
-}
-
-test buffer_drawn_corners_copied {
-    set count [buffer_drawn_same_corners [file join $root signoff buffer.limits.toml] [file join $root signoff buffer_drawn.toml]]
-    assert {$count == 7} "$count corners, not 7"
-}
-
-test buffer_drawn_corner_differs {
-    set limits [file join $root signoff buffer.limits.toml]
-    set text [buffer_drawn_text [file join $root signoff buffer_drawn.toml]]
-    assert {[regsub {temp = 125} $text {temp = 120} text] == 1}
-    set copy [buffer_drawn_write [file join $buffer_drawn_dir ss_hot_120.toml] $text]
-    fails "corners: ss_hot temp is 120 in $copy, 125 in $limits" {buffer_drawn_same_corners $limits $copy}
 }

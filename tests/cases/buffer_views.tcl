@@ -41,14 +41,16 @@ set buffer_netlist [file join $root build netlists buffer.spice]
 set buffer_decks [lmap {line deck} [regexp -all -inline -line {^deck\s*=\s*"([^"]+)"} [buffer_file $buffer_config]] {file join $root $deck}]
 
 test buffer_decks_load_wells {
-    assert {[llength $buffer_decks] == 8} "[llength $buffer_decks] decks in $buffer_config, not 8"
+    assert {[llength $buffer_decks] == 9} "[llength $buffer_decks] decks in $buffer_config, not 9"
     set count [buffer_check_wells $buffer_config $buffer_entry $buffer_wells $buffer_netlist $buffer_decks]
     assert {$count == 6} "$count junctions checked, not 6"
 }
 
 test buffer_config_without_wells {
     set copy [file join $scratch buffer_views no_wells.toml]
-    buffer_write $copy [string map [list "\"$buffer_entry\", " ""] [buffer_file $buffer_config]]
+    set text [buffer_file $buffer_config]
+    buffer_write $copy [string map [list ", \"$buffer_entry\"" "" "\"$buffer_entry\", " ""] $text]
+    assert {[buffer_file $copy] ne $text} "$buffer_entry not taken out of the copy"
     fails "check_wells: $copy does not include $buffer_entry" {buffer_check_wells $copy $buffer_entry $buffer_wells $buffer_netlist $buffer_decks}
 }
 
@@ -64,6 +66,22 @@ test buffer_deck_renames_dut {
     fails "check_wells: $copy does not place the buffer" {buffer_check_wells $buffer_config $buffer_entry $buffer_wells $buffer_netlist [list $copy]}
 }
 
+# ac_drawn places the drawn-parts view, whose top is the buffer's schematic
+test buffer_deck_drawn_parts {
+    set deck [file join $root benches buffer ac_drawn.sp]
+    assert {$deck in $buffer_decks} "$buffer_config lists no $deck"
+    set count [buffer_check_wells $buffer_config $buffer_entry $buffer_wells $buffer_netlist [list $deck]]
+    assert {$count == 6} "$count junctions checked, not 6"
+}
+
+test buffer_deck_other_dut {
+    set copy [file join $scratch buffer_views other_dut.sp]
+    set text [buffer_file [file join $root benches buffer ac_drawn.sp]]
+    assert {[regsub -line {^(xdut .*) buffer_drawn$} $text {\1 buffer_other} text] == 1}
+    buffer_write $copy $text
+    fails "check_wells: $copy does not place the buffer" {buffer_check_wells $buffer_config $buffer_entry $buffer_wells $buffer_netlist [list $copy]}
+}
+
 test buffer_wells_garbled_line {
     set copy [file join $scratch buffer_views wells_garbled.sp]
     buffer_write $copy "[buffer_file $buffer_wells]xwell_extra xdut.xn\n"
@@ -72,4 +90,52 @@ test buffer_wells_garbled_line {
 
 test buffer_wells_missing_netlist {
     fails "check_wells: [file join $scratch nothing.spice] is missing" {buffer_check_wells $buffer_config $buffer_entry $buffer_wells [file join $scratch nothing.spice] $buffer_decks}
+}
+
+# STARTING GUESSES IN EVERY DECK
+# A deck on the schematic loads nodeset.sp, one on the drawn parts the
+# guesses kept for their views. Both guess in terms of vstart.
+proc buffer_check_guesses {deck} {
+    set text [buffer_read $deck]
+    if {![regexp -line {^xdut in out iref vsw vdd 0 (buffer|buffer_drawn)\s*$} $text -> cell]} {
+        error "guesses: $deck places no buffer as xdut"
+    }
+    set wanted [expr {$cell eq "buffer" ? "nodeset.sp" : "../../build/buffer/nodeset_drawn.sp"}]
+    if {![regexp -line "^\\.include\\s+[string map {. \\.} $wanted]\\s*\$" $text]} {
+        error "guesses: $deck places $cell but does not include $wanted"
+    }
+    if {![regexp -line {^\.param\s+vstart\s*=} $text]} {
+        error "guesses: $deck sets no vstart, which the guesses are written in"
+    }
+    if {![file isfile [file join [file dirname $deck] $wanted]]} {
+        error "guesses: [file join [file dirname $deck] $wanted] is missing"
+    }
+    return $wanted
+}
+
+test buffer_decks_load_guesses {
+    set loaded {}
+    foreach deck $buffer_decks {
+        lappend loaded [file tail $deck] [buffer_check_guesses $deck]
+    }
+    assert {[llength $loaded] == 18} "[expr {[llength $loaded] / 2}] decks checked, not 9"
+    assert {[dict get $loaded ac_drawn.sp] eq "../../build/buffer/nodeset_drawn.sp"} "ac_drawn.sp loads [dict get $loaded ac_drawn.sp]"
+}
+
+test buffer_deck_without_guesses {
+    set text [buffer_file [file join $root benches buffer static.sp]]
+    assert {[regsub -line {^\.include nodeset\.sp\n} $text {} text] == 1}
+    set copy [file join $scratch buffer_views no_guesses.sp]
+    buffer_write $copy $text
+    fails "guesses: $copy places buffer but does not include nodeset.sp" {buffer_check_guesses $copy}
+}
+
+# The drawn parts lack most inner nets of the schematic, which the full
+# guesses would stop ngspice on.
+test buffer_drawn_deck_full_guesses {
+    set text [buffer_file [file join $root benches buffer ac_drawn.sp]]
+    assert {[regsub -line {^\.include \.\./\.\./build/buffer/nodeset_drawn\.sp$} $text {.include nodeset.sp} text] == 1}
+    set copy [file join $scratch buffer_views full_guesses.sp]
+    buffer_write $copy $text
+    fails "guesses: $copy places buffer_drawn but does not include ../../build/buffer/nodeset_drawn.sp" {buffer_check_guesses $copy}
 }

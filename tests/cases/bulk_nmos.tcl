@@ -27,6 +27,14 @@ bulk_case bulk_w_not_number {w wide} "w: 'wide' is not a number"
 bulk_case bulk_fingers_zero {fingers 0} "fingers: '0' is not a whole number"
 bulk_case bulk_key_missing {-unset isolations} "isolations: missing"
 
+# BULK NMOS: DRAIN BUS GAP
+bulk_case bulk_bus_gap_least {bus_gap 0.30} ok
+bulk_case bulk_bus_gap_wide {bus_gap 2.0} ok
+bulk_case bulk_bus_gap_below {bus_gap 0.295} "bus_gap: 0.295 um is under the 0.30 um the drain buses are drawn for"
+bulk_case bulk_bus_gap_off_grid {bus_gap 0.303} "bus_gap: 0.303 um is off the 0.005 um grid"
+bulk_case bulk_bus_gap_not_number {bus_gap wide} "bus_gap: 'wide' is not a number"
+bulk_case bulk_bus_gap_missing {-unset bus_gap} "bus_gap: missing"
+
 # BULK NMOS: PATTERN AND DRAINS
 bulk_case bulk_unknown_letter {pattern "DAxAD"} "pattern: unknown letter 'x'"
 bulk_case bulk_off_centroid {pattern "AABB" drains {A DA B DB} wells {} isolations {A ISO B ISO}} "pattern: A and B do not share a centroid"

@@ -25,6 +25,15 @@ case stack_two mos {stack 2 l 10.0} ok
 case stack_zero mos {stack 0} "stack: '0' is not a whole number"
 case stack_half mos {stack 1.5} "stack: '1.5' is not a whole number"
 
+# MOS ARRAY: DRAIN BUS GAP
+case bus_gap_least mos {bus_gap 0.30} ok
+case bus_gap_wide mos {bus_gap 2.0} ok
+case bus_gap_below mos {bus_gap 0.295} "bus_gap: 0.295 um is under the 0.30 um the drain buses are drawn for"
+case bus_gap_off_grid mos {bus_gap 0.303} "bus_gap: 0.303 um is off the 0.005 um grid"
+case bus_gap_not_number mos {bus_gap wide} "bus_gap: 'wide' is not a number"
+# the mirror generator's arrays carry no bus_gap
+case bus_gap_absent mos {-unset bus_gap} ok
+
 # MOS ARRAY: PATTERNS
 case unknown_letter mos {pattern "DAxAD"} "pattern: unknown letter 'x'"
 case unknown_digit mos {pattern "DA1AD"} "pattern: unknown letter '1'"
@@ -71,3 +80,78 @@ test mos_odd_list {
 case ring_key_misspelt ring {widht 1.0} "widht: not a parameter of guard_ring"
 case ring_net_empty ring {net ""} "net: the net name is empty"
 case mos_no_ring_no_net mos {ring none ring_net ""} "ring_net: the net name is empty"
+
+# MOS ARRAY: DRAWN BUS GAP
+# A two-drain array is drawn in Magic for each gap, and its metal2 buses are
+# measured on a line up through the array at x = 1 um, left of every column.
+set bus_gap_script {
+set root ROOT
+foreach file [lsort [glob [file join $root primitives *.tcl]]] {
+    if {[file tail $file] ni {make_cell.tcl draw.tcl}} {
+        source $file
+    }
+}
+
+# bounding box of what the box selects, in um
+proc bus_gap_select {how x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    select clear
+    select $how metal2
+    return [select bbox]
+}
+
+set status [catch {
+    drc off
+    snap internal
+    set index 0
+    foreach gap {GAPS} {
+        load bus_gap_[incr index] -force
+        achlay::reset_extent
+        achlay::mos_array_draw [dict merge [achlay::mos_array_defaults] \
+            [list pattern DABBAD drains {A DA B DB} ring none bus_gap $gap]]
+        lassign [bus_gap_select area 1 -10 1.005 20] left low right high
+        lassign [bus_gap_select chunk 1 $low 1.005 [expr {$low + 0.005}]] left bottom_first right top_first
+        lassign [bus_gap_select chunk 1 [expr {$high - 0.005}] 1.005 $high] left bottom_second right top_second
+        bus_gap_select area 1 $top_first 1.005 $bottom_second
+        puts "buses $gap: $bottom_first $top_first $bottom_second $top_second, between {[lindex [what -list] 0]}"
+    }
+} message]
+if {$status} {
+    puts "error: $message"
+    exit 1
+}
+quit -noprompt
+}
+
+proc bus_gap_buses {gaps} {
+    global root scratch
+    set script [file join $scratch generators bus_gap.tcl]
+    file mkdir [file dirname $script]
+    set handle [open $script w]
+    puts $handle [string map [list ROOT [list $root] GAPS $gaps] $::bus_gap_script]
+    close $handle
+    set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    if {[catch {exec env PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $rcfile $script << "" 2>@1} output]} {
+        error "magic: $output"
+    }
+    set buses [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^buses (\S+): (\S+) (\S+) (\S+) (\S+), between \{(.*)\}$} $line -> gap first_bottom first_top second_bottom second_top between]} {
+            dict set buses $gap [list $first_bottom $first_top $second_bottom $second_top $between]
+        }
+    }
+    if {[dict size $buses] != [llength $gaps]} {
+        error "magic: buses measured for [dict keys $buses] of $gaps:\n$output"
+    }
+    return $buses
+}
+
+test bus_gap_drawn {
+    dict for {gap buses} [bus_gap_buses {0.30 2.0}] {
+        lassign $buses first_bottom first_top second_bottom second_top between
+        assert {abs($second_bottom - $first_top - $gap) < 1e-6} "gap $gap: buses $first_bottom-$first_top and $second_bottom-$second_top um"
+        assert {abs($first_top - $first_bottom - 0.30) < 1e-6 && abs($second_top - $second_bottom - 0.30) < 1e-6} \
+            "gap $gap: buses $first_bottom-$first_top and $second_bottom-$second_top um, not 0.30 um wide"
+        assert {$between eq ""} "gap $gap: $between between the buses"
+    }
+}

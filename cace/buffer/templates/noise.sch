@@ -13,10 +13,9 @@ value="
 .include CACE\{root\}/cace/buffer/corners/CACE\{corner\}.spice
 .param vdd=CACE\{vdd\}
 
-* signoff/buffer.toml's [spice] include
+* signoff/buffer.toml's [spice] include; the deck loads its starting guesses
 .include CACE\{root\}/build/netlists/bias.spice
 .include CACE\{root\}/build/buffer/wells_schematic.sp
-.include CACE\{root\}/benches/buffer/nodeset.sp
 .include CACE\{DUT_path\}
 
 * CACE wants a result file; the figures are read from the ngspice log

@@ -14,10 +14,9 @@ value="
 .param vdd=CACE\{vdd\}
 .param cload=CACE\{cload\}
 
-* signoff/buffer.toml's [spice] include
+* signoff/buffer.toml's [spice] include; the deck loads its starting guesses
 .include CACE\{root\}/build/netlists/bias.spice
 .include CACE\{root\}/build/buffer/wells_schematic.sp
-.include CACE\{root\}/benches/buffer/nodeset.sp
 .include CACE\{DUT_path\}
 
 * CACE wants a result file; the figures are read from the ngspice log

@@ -10,7 +10,7 @@ Every buffer bench (static, ac, slew, thd, offset, cin, psrr and noise) adds the
 - the wells of C_BAT and of the compensation capacitors
 - the NWell of every plain PMOS well that sits on a signal node
 
-One script sizes them from the drawn wells of the layout under test, the same one the cin bench uses. For the schematic runs it takes the well outlines that the hand analysis plans.
+One script sizes them from the drawn wells of the layout under test, the same one the cin bench uses. For the schematic runs it takes C_BAT's well from the drawn cap_bat and the followers' well outlines that the hand analysis plans, because the buffer's own layout doesn't exist yet.
 
 Magic extracts no well junctions, and C_BAT's well side loads X directly or through C_BAT. At about 50 fF it turns the budgeted 150 fF of C_X into 200 fF and takes 13 % off the bandwidth, and any well above about 23 fF already moves a 4.3 MHz result under the 4 MHz row. The isolation node that the slew bench prints moves only through the isolbox junctions. Its DC level behind the off-biased pseudo-resistor is set by junction leakage as well, so the static and offset benches need the models too.
 

@@ -19,6 +19,7 @@ Every device of the buffer and bias is drawn by our own Magic Tcl generators in 
 | gate | shared gate net | G |
 | drains | letter to drain net | `A DRAIN` |
 | wells | letter to NWell net (PMOS only) | none, the source |
+| bus_gap | space between two Metal2 drain buses, um | 0.30 |
 | ring | `ptap`, `ntap` or `none` | ptap |
 | ring_net | net of the guard ring | VSS |
 
@@ -30,12 +31,13 @@ The check refuses, each with the parameter's name in the message:
 - a device whose fingers do not split evenly between the two source-drain orientations in any placement, or one with an odd finger count
 - two devices that would share a drain strip, a finger count that disagrees with the pattern, a drain net missing, or a drain on the source net
 - a well on an NMOS, or an island that mixes two PMOS wells
+- a bus_gap under 0.30 um, the space the vias onto the buses are drawn for
 
 Each island is a run of diffusion with source and drain strips alternating. The plan tries both orientations of every island and keeps the first choice in which each device has as many fingers with the drain on the left as on the right. A dummy shares the strip of its neighbour and has its gate on the source net.
 
 The routing is fixed:
 - Metal1 strips on every source and drain, and a poly gate bar above each row
-- one Metal2 drain bus for each drain net above the gate bar
+- one Metal2 drain bus for each drain net above the gate bar, bus_gap apart
 - a Metal1 source bar below the row, which also takes the dummy gates
 - Metal3 columns on the right for the drain nets, the foreign wells and the source, and a Metal2 gate column on the left
 - for PMOS, an NWell around each island with a 1 um n-tap below it on the island's well net
@@ -62,7 +64,7 @@ The PMOS follower (A) and its replica (B) in one common-centroid row `DBD DAAD D
 
 ## pair_nmos_sink
 
-The current sinks of the follower branch (A) and the replica branch (B) in two rows, `DABBAD/DBAABD`, four fingers each, with each finger two W = 5 um, L = 10 um gates in series. The pair sits in a p-tap ring on VSS, which is also the source.
+The current sinks of the follower branch (A) and the replica branch (B) in two rows, `DABBAD/DBAABD`, four fingers each, with each finger two W = 5 um, L = 10 um gates in series. The pair sits in a p-tap ring on VSS, which is also the source. DF is the P half's X node and DR its replica gate GP, which follows OUT, so their coupling is multiplied by the X node's gain to OUT. The drain buses are therefore 2.0 um apart (bus_gap), where the generator's 0.30 um had left 40.1 fF between DF and DR over the 130 um rows; `signoff extract` now gives 6.3 fF between them and 11.3 fF from DF to VSS.
 
 | Port | Use |
 |---|---|
@@ -90,6 +92,7 @@ The two-gate stack is the smallest that meets 0.5 %. These numbers come from a s
 | w, l, fingers, pattern, source, gate, drains | as for the MOS array, hv_nmos only | as MOS array |
 | wells | letter to p-well net; a letter not listed has its p-well on the source | `A WELL` |
 | isolations | letter to isolation net (NWell ring and nBuLay), every letter | `A ISO` |
+| bus_gap | as for the MOS array | 0.30 |
 | ring | `ptap` or `ntap` | ptap |
 | ring_net | net of the guard ring | VSS |
 
@@ -99,17 +102,17 @@ Neither Magic nor netgen has a device for the isolated p-well's junctions, and t
 
 ## pair_nmos_follower
 
-The NMOS follower (A) and its replica (B), each 14/2 um as four fingers of 3.5/2 um (analysis/sizing.tcl), in one row `DBBD DAAAAD DBBD`. The follower's p-well is on port IN, alone in its isolation on ISO. The replica is split into two islands on either side, with p-wells on their source OUT and isolations on ISOR. The replica's isolation has its own port so that its junctions don't hang on ISO, where within the 10 ns cin step their charge would pass through the follower's p-well junction; tying ISOR to ISO in the buffer gives the same. A p-tap ring on VSS surrounds the cell. Ports: DF and DR (drains), IN, OUT, G, ISO, ISOR, VSS.
+The NMOS follower (A) and its replica (B), each 14/2 um as four fingers of 3.5/2 um (analysis/sizing.tcl), in one row `DBBD DAAAAD DBBD`, with the drain buses 2.0 um apart for the reason given for pair_nmos_sink (DF to DR 1.3 fF, where 0.30 um gave 8.1 fF). The follower's p-well is on port IN, alone in its isolation on ISO. The replica is split into two islands on either side, with p-wells on their source OUT and isolations on ISOR. The replica's isolation has its own port so that its junctions don't hang on ISO, where within the 10 ns cin step their charge would pass through the follower's p-well junction; tying ISOR to ISO in the buffer gives the same. A p-tap ring on VSS surrounds the cell. Ports: DF and DR (drains), IN, OUT, G, ISO, ISOR, VSS.
 
 | Figure | Value |
 |---|---|
-| cell | 62.98 um x 11.50 um, 724.27 um2 |
+| cell | 831.34 um2 |
 | follower p-well | 80.8 um2, 43.6 um perimeter (hand analysis: 90 um2, 42 um) |
 | follower isolation, NWell outline / nBuLay | 131.3 um2, 53.2 um / 109.3 um2, 48.5 um (hand analysis: 138.5 um2) |
 | each replica p-well | 58.0 um2, 34.0 um perimeter |
-| wiring capacitance on IN (extracted) | 8.05 fF |
+| wiring capacitance on IN (extracted) | 8.03 fF |
 
-The well figures are from KLayout on the built GDS's layers 31/0 and 32/0, and the capacitance from `signoff extract` on the cell. Magic's extraction rules count a gate over the p-well as poly over the well (87 aF/um2), which the PSP model already holds, so about 3.6 fF of the 8.05 fF on IN is counted twice; the cin bench must take that into account.
+The well figures are from KLayout on the built GDS's layers 31/0 and 32/0, and the capacitance from `signoff extract` on the cell. Magic's extraction rules count a gate over the p-well as poly over the well (87 aF/um2), which the PSP model already holds, so about 3.6 fF of the 8.03 fF on IN is counted twice; the cin bench must take that into account.
 
 ## Cascoded mirror array
 
@@ -125,7 +128,7 @@ The I_REF mirror of the bias block, 1:3: four units of W 2 / L 5 um take the cor
 
 ## cap_bat
 
-C_BAT is six hv_pmos fingers of 10/7.5 um in two rows, 450 um2 of gate, in one NWell of 725 um2 (107.9 um perimeter) on port W, with the gate on port G and a p-tap ring on VSS; 31.3 um x 32.66 um. An ngspice AC run at 1 kHz of the schematic netlist gives 2.005 pF at tt with the gate 2 V below the well (2.024 pF on the extracted netlist), 1.92 pF at ss 125 C and 2.09 pF at ff -40 C; 1.88 pF with the gate only 1 V below, and 0.74 pF at 0.5 V, near threshold. The hand analysis first took C_ox from a saturated device's C_gg (3.41 fF/um2) and asked for 586 um2; an inverted channel with source and drain tied gives 4.41 fF/um2, and the analysis now asks for 453 um2.
+C_BAT is six hv_pmos fingers of 10/3.75 um in one row, 225 um2 of gate, in one NWell of 348.7 um2 (79.4 um perimeter) on port W, with the gate on port G and a p-tap ring on VSS. In the N half the well sits on X_N, so its junction loads the loop. Of the layouts built for 225 um2 of gate (fingers of 10/3.75, 5/7.5, 7.5/5 and 10/5.625 um in one or two rows), one row of 10/3.75 um gave the least NWell; the earlier 2 pF cell, six fingers of 10/7.5 um in two rows, had 725.2 um2. An ngspice AC run at 1 kHz of the schematic netlist gives 1.009 pF at tt with the gate 2 V below the well (1.000 pF on the extracted netlist), 0.966 pF at ss 125 C and 1.053 pF at ff -40 C; 0.946 pF with the gate only 1 V below, and 0.381 pF at 0.5 V, near threshold.
 
 ## Resistor
 
@@ -149,15 +152,15 @@ The split array (`split_array_defaults`, `split_array_check`, `split_array_draw`
 
 ## Results
 
-The figures below are from `signoff run signoff/primitives.toml` (signoff 1.6c) on this machine on 2026-12-25, with RC extraction. It ends SIGNOFF PASS: DRC, LVS against the xschem netlists, extraction, LEF, the rebuilt-LEF comparison, the lock, the four rows and the planted fault guard_ring_removed pass for all seven cells. The mismatch row runs its 40 samples at tt only, as signoff runs a row with no corner list.
+The figures below are from `signoff run signoff/primitives.toml` (signoff 1.6c) on this machine on 2026-12-26, with RC extraction. It ends SIGNOFF PASS: DRC, LVS against the xschem netlists, extraction, LEF, the rebuilt-LEF comparison, the lock, the four rows and the planted fault guard_ring_removed pass for all seven cells. The mismatch row runs its 40 samples at tt only, as signoff runs a row with no corner list.
 
 | Figure | Value | Limit |
 |---|---|---|
 | pair_pmos_follower.area_um2 | 421.26 (40.28 um x 9.78 um) | |
-| pair_nmos_sink.area_um2 | 2424.9 (132.55 um x 17.68 um) | |
-| pair_nmos_follower.area_um2 | 724.27 | |
+| pair_nmos_sink.area_um2 | 3103.7 | |
+| pair_nmos_follower.area_um2 | 831.34 | |
 | mirror_cascode.area_um2 | 1788.0 | |
-| cap_bat.area_um2 | 1057.1 | |
+| cap_bat.area_um2 | 585.47 | |
 | res_large.area_um2 | 1914.7 | |
 | res_bias.area_um2 | 413.3 | |
 | pair.dvgs_uv (row pair_layout_offset), all five corners | 0 uV | at most 200 uV |

@@ -121,6 +121,8 @@ Both signoff's LVS and the kit's KLayout deck (`make klvs`) match the block. Run
 
 `signoff run signoff/bias.toml -j 5` on 2026-12-25, on the sizing that counts the resistor heads and with the present startup bench: lock, rebuilt, lef, lvs, pex and drc pass, and every binding row is met at the seven corners on the RC-extracted netlist. The spec step took 389 s and the fault 121 s, on a machine shared with other runs. I_REF is 1.4948 uA at tt, 0.35 % below the sizing's 1.5 uA.
 
+The config now runs ngspice with KLU (`[spice] options`). On 2026-12-26 `signoff run signoff/bias.toml` with KLU, held to four cores, gave every row's worst figure within five significant digits of the default solver's in a clean-clone `.ci/run` of the same day (line_sensitivity 0.0791451 against 0.0791458 %/V, vsw_error 0.00606921 against 0.00606930 mV, the others closer), the same verdict on the fault startup_disabled, and took 7 min 21 s on four cores, where the default solver's run took 42 min 18 s held to two.
+
 | row | worst | where | limit |
 |---|---|---|---|
 | startup_time | 2.02 us | sf, 1 us ramp | at most 20 us |

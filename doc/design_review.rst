@@ -257,5 +257,7 @@ Drawn parts
    * - Finding
      - Case, fix and run
    * - E1
-     - Drawn sub-cells and C_BAT's well took bandwidth to 3.79 MHz (ff_cold_rwcs). Sink buses spaced, C_BAT 1 pF in one row, N followers 4.5u from their QFG bias leg: 4.18 MHz, ac_drawn, signoff run 2026-12-26.
+     - Drawn sub-cells and C_BAT's well took bandwidth to 3.79 MHz (ff_cold_rwcs). Sink buses spaced, N followers 4.5u from their QFG bias leg, R_X(N) 760 squares: 4.06 MHz, ac_drawn, signoff run 2026-12-26.
+   * - E2
+     - C_BAT at 1 pF, tried for E1, raised THD at 47 pF by a quarter and lowered the drawn parts' falling slew. Kept at 2 pF: THD -35.60 dB at worst, peaking 2.87 dB, signoff run 2026-12-26.
 

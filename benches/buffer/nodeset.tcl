@@ -6,8 +6,9 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 set output [expr {$argc > 0 ? [lindex $argv 0] : [file join $root benches buffer nodeset.sp]}]
 set dir [file join $root build buffer nodeset]
 
-# The first operating point of every buffer testbench is at one of these inputs
-set starts {0.1 0.2 0.3 1.65 3.0}
+# The first operating point of every buffer testbench is at one of these
+# inputs: the static and offset sweeps start at 3.2 V
+set starts {0.1 0.2 0.3 1.65 3.0 3.2}
 
 # Levels are rounded to 10 mV, so a rerun on the same netlist gives the same file.
 proc level {value} {

@@ -45,6 +45,7 @@ let pullup_peak_ua = pullup_peak * 1e6
 let pulldown_peak_ua = pulldown_peak * 1e6
 meas tran isolation_max max v(xdut.iso)
 meas tran isolation_min min v(xdut.iso)
+meas tran gn_before_fall find v(xdut.gn) at=20.9u
 print sr_rise sr_fall charge_rise_pc charge_fall_pc pullup_peak_ua pulldown_peak_ua
 .endc
 

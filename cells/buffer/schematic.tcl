@@ -88,8 +88,8 @@ set groups {
         {MPKB        pmos {D VBK G VBK S XC B VDD}         {w 1u l 1u}}
         {MNXC        nmos {D VBK G NSH S VSS B VSS} {w 0.625u l 5u}}
     }
-    {N half: X node to the hold diode through R_X (864 squares of rppd), feedback device and its series switch} {
-        {RXN[0:15]   rppd {P XN,rxn[1:15] M rxn[1:15],HN}  {w 0.5e-6 l 27.0e-6}}
+    {N half: X node to the hold diode through R_X (760 squares of rppd), feedback device and its series switch} {
+        {RXN[0:15]   rppd {P XN,rxn[1:15] M rxn[1:15],HN}  {w 0.5e-6 l 23.75e-6}}
         {MPHN        pmos {D HN G HN S VDD B VDD}          {w 4u l 0.5u}}
         {MNHN        nmos {D HN G NSH S VSS B VSS}  {w 1.25u l 5u}}
         {MPFBN       pmos {D FN G XN S VDD B VDD}          {w 16u l 0.5u}}

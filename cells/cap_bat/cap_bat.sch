@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Six fingers of 10/3.75 um, source, drain and NWell on W} -40 -130 0 0 0.4 0.4 {}
+T {Six fingers of 10/7.5 um, source, drain and NWell on W} -40 -130 0 0 0.4 0.4 {}
 T {VSS is the guard ring only} -420 260 0 0 0.4 0.4 {}
 N 20 -30 20 -60 {lab=W}
 N 20 30 20 60 {lab=W}
@@ -34,7 +34,7 @@ C {devices/iopin.sym} -380 0 0 0 {name=p1 lab=G}
 C {devices/iopin.sym} -380 40 0 0 {name=p2 lab=W}
 C {devices/iopin.sym} -380 80 0 0 {name=p3 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1
-l=3.75u
+l=7.5u
 w=10u
 ng=1
 m=1
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 20 60 0 1 {name=l2 sig_type=std_logic lab=W}
 C {devices/lab_pin.sym} -40 0 0 0 {name=l3 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l4 sig_type=std_logic lab=W}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 0 0 0 {name=M2
-l=3.75u
+l=7.5u
 w=10u
 ng=1
 m=1
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 260 60 0 1 {name=l6 sig_type=std_logic lab=W}
 C {devices/lab_pin.sym} 200 0 0 0 {name=l7 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 sig_type=std_logic lab=W}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 0 0 0 {name=M3
-l=3.75u
+l=7.5u
 w=10u
 ng=1
 m=1
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 500 60 0 1 {name=l10 sig_type=std_logic lab=W}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l11 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l12 sig_type=std_logic lab=W}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 240 0 0 {name=M4
-l=3.75u
+l=7.5u
 w=10u
 ng=1
 m=1
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 20 300 0 1 {name=l14 sig_type=std_logic lab=W}
 C {devices/lab_pin.sym} -40 240 0 0 {name=l15 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 100 240 0 1 {name=l16 sig_type=std_logic lab=W}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 240 0 0 {name=M5
-l=3.75u
+l=7.5u
 w=10u
 ng=1
 m=1
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 260 300 0 1 {name=l18 sig_type=std_logic lab=W}
 C {devices/lab_pin.sym} 200 240 0 0 {name=l19 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 340 240 0 1 {name=l20 sig_type=std_logic lab=W}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 240 0 0 {name=M6
-l=3.75u
+l=7.5u
 w=10u
 ng=1
 m=1

@@ -1,12 +1,13 @@
-# Six fingers of 10/3.75 um in one row give 1.0 pF at tt with the gate 2 V
-# below the well. One row keeps the NWell small, because in the N half its
-# junction loads X_N.
+# Six fingers of 10/7.5 um in two rows give 2.0 pF at tt with the gate 2 V
+# below the well: 450 um2 of gate against the 453 um2 of analysis/sizing.tcl.
+# Two rows give the NWell a shorter outline than one or three rows, and in
+# the N half the well's junction loads X_N.
 set cap [dict merge [achlay::moscap_defaults] {
     device hv_pmos
     w 10.0
-    l 3.75
+    l 7.5
     fingers 6
-    rows 1
+    rows 2
     gate G
     bulk W
     ring ptap

@@ -33,7 +33,7 @@ proc buffer_standin {lines {ports {in out iref vsw vdd vss}}} {
         lappend deck "$device vdd vdd vdd vdd sg13_hv_pmos w=1u l=1u"
     }
     lappend deck "xnf vss followers"
-    foreach node {xp xn qp qn iso} {
+    foreach node {xp xn qp qn iso gn} {
         lappend deck "r$node $node vss 1meg"
     }
     lappend deck {*}$lines .ends
@@ -43,8 +43,14 @@ proc buffer_standin {lines {ports {in out iref vsw vdd vss}}} {
 # Runs benches/buffer/BENCH.sp at tt with the stand-ins after its title line
 # and returns the log.
 proc buffer_log {bench name standin {params {}}} {
-    global root scratch buffer_bias
-    set handle [open [file join $root benches buffer $bench.sp]]
+    global root
+    return [buffer_log_file [file join $root benches buffer $bench.sp] $name $standin $params]
+}
+
+proc buffer_log_file {path name standin {params {}}} {
+    global scratch buffer_bias
+    set bench [file rootname [file tail $path]]
+    set handle [open $path]
     set lines [split [read $handle] \n]
     close $handle
     set header [list [analysis::corner_header tt]]
@@ -220,6 +226,59 @@ test buffer_slew_short_of_threshold {
     set log [buffer_log slew short [slew_standin 100u 40u 2.7] {vin 1.65 cload 10p}]
     assert {![regexp -line {^\s*sr_rise\s*=\s*\S*\d} $log]} "sr_rise printed for an output short of 2.81 V"
     fails "ngspice:" {analysis::spice_values $log sr_rise}
+}
+
+# The falling step from rest (slew_rest) on the same stand-ins: 100 uA and
+# 40 uA out of 10 pF are 10 V/us and 4 V/us
+foreach {name fall expect} {
+    fast 100u 10
+    slow 40u 4
+} {
+    test buffer_slew_rest_$name [list apply {{name fall expect} {
+        set figures [buffer_run slew_rest $name [slew_standin 100u $fall] {sr_fall} {cload 10p}]
+        buffer_near $figures [list sr_fall $expect] 0.02
+    }} $name $fall $expect]
+}
+
+# OUT stops at 0.6 V, short of the 0.49 V threshold: no sr_fall may be printed.
+test buffer_slew_rest_short_of_threshold {
+    set standin [buffer_standin [list "bout vss out i=min(max(1m*(max(v(in), 0.6) - v(out)), -40u), 100u)"]]
+    set log [buffer_log slew_rest short $standin {cload 10p}]
+    assert {![regexp -line {^\s*sr_fall\s*=\s*\S*\d} $log]} "sr_fall printed for an output short of 0.49 V"
+    fails "ngspice:" {analysis::spice_values $log sr_fall}
+}
+
+# The drawn-parts slew deck (slew_drawn) measures as the slew bench: run on
+# the same stand-ins, with its views' includes left out and its cells
+# renamed to the stand-ins'
+proc slew_drawn_log {name standin} {
+    global root scratch
+    set handle [open [file join $root benches buffer slew_drawn.sp]]
+    set text [read $handle]
+    close $handle
+    set count [regsub -all -line {^\.include \.\./\.\./build/buffer/(nodeset|bias)_drawn\.sp\n} $text {} text]
+    if {$count != 2} {
+        error "slew_drawn.sp: $count of its two view includes found"
+    }
+    if {[regsub -line { bias_drawn$} $text { bias} text] != 1 || [regsub -line { buffer_drawn$} $text { buffer} text] != 1} {
+        error "slew_drawn.sp: bias_drawn or buffer_drawn not placed"
+    }
+    set copy [file join $scratch buffer slew_drawn_$name.sp]
+    file mkdir [file dirname $copy]
+    set handle [open $copy w]
+    puts -nonewline $handle $text
+    close $handle
+    return [buffer_log_file $copy $name $standin {cload 10p}]
+}
+
+foreach {name rise fall expect} {
+    fast_rise 100u 40u {sr_rise 10 sr_fall 4}
+    fast_fall 40u 100u {sr_rise 4 sr_fall 10}
+} {
+    test buffer_slew_drawn_$name [list apply {{name rise fall expect} {
+        set figures [analysis::spice_values [slew_drawn_log $name [slew_standin $rise $fall]] {sr_rise sr_fall}]
+        buffer_near $figures $expect 0.02
+    }} $name $rise $fall $expect]
 }
 
 # GARBLED STAND-IN

@@ -41,7 +41,7 @@ set buffer_netlist [file join $root build netlists buffer.spice]
 set buffer_decks [lmap {line deck} [regexp -all -inline -line {^deck\s*=\s*"([^"]+)"} [buffer_file $buffer_config]] {file join $root $deck}]
 
 test buffer_decks_load_wells {
-    assert {[llength $buffer_decks] == 9} "[llength $buffer_decks] decks in $buffer_config, not 9"
+    assert {[llength $buffer_decks] == 11} "[llength $buffer_decks] decks in $buffer_config, not 11"
     set count [buffer_check_wells $buffer_config $buffer_entry $buffer_wells $buffer_netlist $buffer_decks]
     assert {$count == 6} "$count junctions checked, not 6"
 }
@@ -118,8 +118,10 @@ test buffer_decks_load_guesses {
     foreach deck $buffer_decks {
         lappend loaded [file tail $deck] [buffer_check_guesses $deck]
     }
-    assert {[llength $loaded] == 18} "[expr {[llength $loaded] / 2}] decks checked, not 9"
-    assert {[dict get $loaded ac_drawn.sp] eq "../../build/buffer/nodeset_drawn.sp"} "ac_drawn.sp loads [dict get $loaded ac_drawn.sp]"
+    assert {[llength $loaded] == 22} "[expr {[llength $loaded] / 2}] decks checked, not 11"
+    foreach deck {ac_drawn.sp slew_drawn.sp} {
+        assert {[dict get $loaded $deck] eq "../../build/buffer/nodeset_drawn.sp"} "$deck loads [dict get $loaded $deck]"
+    }
 }
 
 test buffer_deck_without_guesses {

@@ -150,7 +150,7 @@ test buffer_wells_planned_outlines {
         "no line of C_BAT's outline in $include"
 }
 
-# The drawn cap_bat's NWell, 26.54 x 13.14 um: 348.7356 um2 and 79.36 um
+# The drawn cap_bat's NWell, 25.34 x 28.62 um: 725.2308 um2 and 107.92 um
 test buffer_wells_default_sizing {
     set include [file join $buffer_wells_dir default.sp]
     buffer_wells_run $include $buffer_wells_cap_bat
@@ -158,7 +158,7 @@ test buffer_wells_default_sizing {
     assert {[string first "from analysis/sizing.tcl and build/gds/cap_bat.gds;" [buffer_wells_text $include]] > 0} \
         "sources not named"
     lassign [buffer_wells_cbat $include] area perimeter
-    assert {abs($area / 348.7356 - 1) < 1e-5 && abs($perimeter / 79.36 - 1) < 1e-5} \
+    assert {abs($area / 725.2308 - 1) < 1e-5 && abs($perimeter / 107.92 - 1) < 1e-5} \
         "C_BAT well $area um2, $perimeter um"
 }
 

@@ -70,13 +70,13 @@ test drawn_well_rectangle {
     drawn_well_gives [drawn_well_case rectangle] 490 89
 }
 
-# The drawn cap_bat's NWell runs from (-0.62, -2.52) to (25.92, 10.62) um:
-# 26.54 x 13.14 um, 348.7356 um2 and 2 * (26.54 + 13.14) = 79.36 um
+# The drawn cap_bat's NWell runs from (-0.62, -2.52) to (24.72, 26.10) um:
+# 25.34 x 28.62 um, 725.2308 um2 and 2 * (25.34 + 28.62) = 107.92 um
 test drawn_well_cap_bat {
-    set width [expr {25.92 - -0.62}]
-    set height [expr {10.62 - -2.52}]
-    assert {abs($width * $height - 348.7356) < 1e-9 && abs(2 * ($width + $height) - 79.36) < 1e-9}
-    drawn_well_gives [file join $root build gds cap_bat.gds] 348.7356 79.36
+    set width [expr {24.72 - -0.62}]
+    set height [expr {26.10 - -2.52}]
+    assert {abs($width * $height - 725.2308) < 1e-9 && abs(2 * ($width + $height) - 107.92) < 1e-9}
+    drawn_well_gives [file join $root build gds cap_bat.gds] 725.2308 107.92
 }
 
 # NOT ONE NWELL

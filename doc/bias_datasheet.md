@@ -1,6 +1,6 @@
 # Bias block datasheet
 
-CACE 2.13.0 made this datasheet in run RUN_2026-12-26_04-45-31 at commit d1a82ee with uncommitted changes to the schematic, benches or datasheet.
+CACE 2.13.0 made this datasheet in run RUN_2026-12-26_13-15-16 at commit d8e94c2 with uncommitted changes to the schematic, benches or datasheet.
 It is the schematic (cells/bias/bias.sch, netlisted by xschem), not the layout, at the corners tt, ss_hot, ff_cold, ss_hot_rbcs, ff_cold_rwcs, sf, fs of signoff/bias.limits.toml.
 Each CACE testbench in cace/bias/templates sets the corner and the row's VDD or ramp time and includes the signoff bench benches/NAME.sp whole, so the stimulus and the measurement are the signoff bench's own.
 The limits are those of the locked table. The stretch row is judged against its limit like the others but gates no sign-off.

@@ -44,15 +44,16 @@ proc buffer_standin {lines {ports {in out iref vsw vdd vss}}} {
 # and returns the log.
 proc buffer_log {bench name standin {params {}}} {
     global root
-    return [buffer_log_file [file join $root benches buffer $bench.sp] $name $standin $params]
+    set handle [open [file join $root benches buffer $bench.sp]]
+    set text [read $handle]
+    close $handle
+    return [buffer_log_text $bench $name $text $standin $params]
 }
 
-proc buffer_log_file {path name standin {params {}}} {
+# The same for a deck's text, run in the scratch folder BENCH/NAME
+proc buffer_log_text {bench name text standin {params {}}} {
     global scratch buffer_bias
-    set bench [file rootname [file tail $path]]
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split $text \n]
     set header [list [analysis::corner_header tt]]
     foreach {param value} $params {
         lappend header ".param $param=$value"
@@ -252,7 +253,7 @@ test buffer_slew_rest_short_of_threshold {
 # the same stand-ins, with its views' includes left out and its cells
 # renamed to the stand-ins'
 proc slew_drawn_log {name standin} {
-    global root scratch
+    global root
     set handle [open [file join $root benches buffer slew_drawn.sp]]
     set text [read $handle]
     close $handle
@@ -263,12 +264,7 @@ proc slew_drawn_log {name standin} {
     if {[regsub -line { bias_drawn$} $text { bias} text] != 1 || [regsub -line { buffer_drawn$} $text { buffer} text] != 1} {
         error "slew_drawn.sp: bias_drawn or buffer_drawn not placed"
     }
-    set copy [file join $scratch buffer slew_drawn_$name.sp]
-    file mkdir [file dirname $copy]
-    set handle [open $copy w]
-    puts -nonewline $handle $text
-    close $handle
-    return [buffer_log_file $copy $name $standin {cload 10p}]
+    return [buffer_log_text slew_drawn $name $text $standin {cload 10p}]
 }
 
 foreach {name rise fall expect} {

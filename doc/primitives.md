@@ -128,7 +128,7 @@ The I_REF mirror of the bias block, 1:3: four units of W 2 / L 5 um take the cor
 
 ## cap_bat
 
-C_BAT is six hv_pmos fingers of 10/7.5 um in two rows, 450 um2 of gate, in one NWell of 725.2 um2 (107.9 um perimeter) on port W, with the gate on port G and a p-tap ring on VSS; 31.3 um x 32.66 um. In the N half the well sits on X_N, so its junction loads the loop. The kit's NWell junction (ddnwpsub) has 0.47 fF/um of edge beside 0.07 fF/um2 of area at 0 V, so two rows, with the shorter outline, load X_N a little less than one row of the same fingers (644.4 um2, 124.4 um: about 2 % more at 0 V) or three rows (769.1 um2, 123.1 um); a finger is at most 10 um wide and 10 um long in the model. An ngspice AC run at 1 kHz of the schematic netlist gives 2.005 pF at tt with the gate 2 V below the well (2.024 pF on the extracted netlist), 1.92 pF at ss 125 C and 2.09 pF at ff -40 C; 1.88 pF with the gate only 1 V below, and 0.74 pF at 0.5 V, near threshold.
+C_BAT is six hv_pmos fingers of 10/7.5 um in two rows, 450 um2 of gate, in one NWell of 725.2 um2 (107.9 um perimeter) on port W, with the gate on port G and a p-tap ring on VSS; 31.3 um x 32.66 um. In the N half the well sits on X_N, so its junction loads the loop. The kit's NWell junction (ddnwpsub) has 0.47 fF/um of edge beside 0.07 fF/um2 of area at 0 V, so two rows, with the shorter outline, load X_N a little less than one row of the same fingers (644.4 um2, 124.4 um: about 2 % more at 0 V) or three rows (769.1 um2, 123.1 um); a finger is at most 10 um wide and 10 um long in the model. An ngspice AC run at 1 kHz of the schematic netlist gives 2.005 pF at tt with the gate 2 V below the well (2.024 pF on the extracted netlist; both rerun on 2026-12-26 on the netlists of make all), 1.92 pF at ss 125 C and 2.09 pF at ff -40 C; 1.88 pF with the gate only 1 V below, and 0.74 pF at 0.5 V, near threshold (the cell's first runs, 2026-12-25, not rerun).
 
 ## Resistor
 
